@@ -37,6 +37,25 @@ build/netlist/lvs/%.spice: xschem/%.sch
 clean:
 	rm -rf build
 
+# layouts: each layout/CELL.py draws build/gds/CELL.gds from the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+PICTURES := $(patsubst layout/%.py,doc/layout_%.png,$(wildcard layout/*.py))
+
+.PHONY: layout layout-png
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd output=$@ -r $<
+	@test -s $@
+
+# pictures of the layouts for the README, committed
+layout-png: $(PICTURES)
+
+doc/layout_%.png: build/gds/%.gds tools/layout_png.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd width=900 -r tools/layout_png.py
+
 # counters for d_cosim, through ngspice's Verilator script
 COSIM_SOURCES := rtl/swallow_counters.sv rtl/swallow_counters_cosim.sv
 
@@ -62,7 +81,7 @@ unit:
 	@echo "== tests of the measurement scripts"
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: all
+signoff: all layout
 	@echo "== open items (signoff/pending)"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 	@status=0; for config in $(CONFIGS); do \

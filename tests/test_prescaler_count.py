@@ -31,12 +31,13 @@ def logic(edges, start_high=False):
     return synthetic.logic(edges, VDD, start_high, RAMP)
 
 
-def record(path, po=GOOD_PO, plan=PLAN, ripples=(150, 180, 250, 200, 170, 160), drop=None):
+def record(path, po=GOOD_PO, plan=PLAN, ripples=(150, 180, 250, 200, 170, 160), drop=None, divide_by_4=True):
     """A run with a 1 ns carrier (rising at whole ns), PO rising at the given times,
     a decision 30 ps into each divide-by-4 high phase and the ripple's end at the
     given delays (ps). n3 falls linearly over 100 ps, so it reaches 10% of VDD 90 ps
     after it starts. One more decision in the divide-by-5 segment ends 1.2 ns late
-    and must be left out of the ripple."""
+    and must be left out of the ripple. Without divide_by_4, the ring node
+    stops before the divide-by-4 segment."""
     clock = []
     for cycle in range(1, int(STOP / NS)):
         clock += [cycle * NS - RAMP / 2, (cycle + 0.45) * NS - RAMP / 2]
@@ -44,6 +45,8 @@ def record(path, po=GOOD_PO, plan=PLAN, ripples=(150, 180, 250, 200, 170, 160), 
     ends = [moment + delay * PS for moment, delay in zip(DIV4_CLOCKS, ripples)] + [21 * NS + 1200 * PS]
     if drop is not None:
         del ends[drop]
+    if not divide_by_4:
+        decisions, ends = decisions[-1:], ends[-1:]
     nnext = [(0.0, VDD)]
     for end in sorted(ends):
         start = end - 90 * PS
@@ -126,6 +129,15 @@ class Counting(unittest.TestCase):
         self.assertEqual(figures["errors"], 1)
         self.assertAlmostEqual(figures["ripple_ps"], 200.0, delta=0.5)
 
+    def test_stopped_ring_counts_its_errors(self):
+        # PO stops after the launch at 26.7 ns, which never closes, and all six divide-by-4 periods are missing
+        po = [moment for moment in GOOD_PO if moment < 27 * NS]
+        record(self.folder / "count_a.dat", po=po, divide_by_4=False)
+        code, figures = run(self.folder)
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["errors"], 7)
+        self.assertNotIn("ripple_ps", figures)
+
     def test_runs_add_up_and_worst_ripple_wins(self):
         po = [moment + NS if abs(moment - 21.7 * NS) < PS else moment for moment in GOOD_PO]
         for first, second in (("a", "b"), ("b", "a")):
@@ -174,6 +186,13 @@ class BadInput(unittest.TestCase):
     def test_plan_without_crossings(self):
         record(self.folder / "count_a.dat", plan=[])
         self.assertFails()
+
+    def test_correct_count_without_a_ripple(self):
+        record(self.folder / "count_a.dat", divide_by_4=False)
+        code, figures = run(self.folder)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures["errors"], 0)
+        self.assertNotIn("ripple_ps", figures)
 
     def test_one_bad_record_among_good_ones(self):
         record(self.folder / "count_a.dat")
