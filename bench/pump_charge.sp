@@ -1,7 +1,6 @@
 pump_charge: net charge against 20 uA times the phase error at 0.35 V
 
 .include ../spice/charge_path.spice
-.include ../spice/loop_filter.spice
 
 * supplies and bias
 vdda VDDA 0 {vdd}
@@ -36,38 +35,37 @@ rtest_pad TEST 0 10meg
 
 xdut VDDA VDDD 0 REF FB IBIAS RESETN TM_UP TM_DN TM_MEAS CP_OUT TEST charge_path
 
-* loop filter behind a current probe, precharged to 0.35 V
-vprobe CP_OUT cp_filter 0
-xfilter cp_filter VCTRL 0 loop_filter
-.ic v(cp_filter)=0.35 v(xfilter.n1)=0.35 v(VCTRL)=0.35
+* output held at 0.35 V, and the source's current is the pump's output
+* The loop filter would leave 0.3 to 0.4 V during the 200 ns compares.
+vprobe CP_OUT 0 0.35
 
 .param pump_ua=20
 .tran 50p 4500n 0 500p
 
-* phase error at the PFD pins, charge and its error for each compare
+* phase error at the PFD pins, and the charge of each compare with 200 ns for its settling
 .meas tran dt_p500ps trig v(xdut.ref_b) val={vdd/2} rise=1 targ v(xdut.fb_b) val={vdd/2} rise=1
-.meas tran q_p500ps integ i(vprobe) from=499n to=530.5n
+.meas tran q_p500ps integ i(vprobe) from=499n to=700.5n
 .meas tran err_p500ps param='abs(q_p500ps-pump_ua*1e-6*dt_p500ps)/abs(pump_ua*1e-6*dt_p500ps)*100'
 .meas tran dt_m500ps trig v(xdut.ref_b) val={vdd/2} rise=2 targ v(xdut.fb_b) val={vdd/2} rise=2
-.meas tran q_m500ps integ i(vprobe) from=999n to=1030.5n
+.meas tran q_m500ps integ i(vprobe) from=999n to=1200.5n
 .meas tran err_m500ps param='abs(q_m500ps-pump_ua*1e-6*dt_m500ps)/abs(pump_ua*1e-6*dt_m500ps)*100'
 .meas tran dt_p2ns trig v(xdut.ref_b) val={vdd/2} rise=3 targ v(xdut.fb_b) val={vdd/2} rise=3
-.meas tran q_p2ns integ i(vprobe) from=1499n to=1532n
+.meas tran q_p2ns integ i(vprobe) from=1499n to=1702n
 .meas tran err_p2ns param='abs(q_p2ns-pump_ua*1e-6*dt_p2ns)/abs(pump_ua*1e-6*dt_p2ns)*100'
 .meas tran dt_m2ns trig v(xdut.ref_b) val={vdd/2} rise=4 targ v(xdut.fb_b) val={vdd/2} rise=4
-.meas tran q_m2ns integ i(vprobe) from=1999n to=2032n
+.meas tran q_m2ns integ i(vprobe) from=1999n to=2202n
 .meas tran err_m2ns param='abs(q_m2ns-pump_ua*1e-6*dt_m2ns)/abs(pump_ua*1e-6*dt_m2ns)*100'
 .meas tran dt_p20ns trig v(xdut.ref_b) val={vdd/2} rise=5 targ v(xdut.fb_b) val={vdd/2} rise=5
-.meas tran q_p20ns integ i(vprobe) from=2499n to=2550n
+.meas tran q_p20ns integ i(vprobe) from=2499n to=2720n
 .meas tran err_p20ns param='abs(q_p20ns-pump_ua*1e-6*dt_p20ns)/abs(pump_ua*1e-6*dt_p20ns)*100'
 .meas tran dt_m20ns trig v(xdut.ref_b) val={vdd/2} rise=6 targ v(xdut.fb_b) val={vdd/2} rise=6
-.meas tran q_m20ns integ i(vprobe) from=2999n to=3050n
+.meas tran q_m20ns integ i(vprobe) from=2999n to=3220n
 .meas tran err_m20ns param='abs(q_m20ns-pump_ua*1e-6*dt_m20ns)/abs(pump_ua*1e-6*dt_m20ns)*100'
 .meas tran dt_p200ns trig v(xdut.ref_b) val={vdd/2} rise=7 targ v(xdut.fb_b) val={vdd/2} rise=7
-.meas tran q_p200ns integ i(vprobe) from=3499n to=3730n
+.meas tran q_p200ns integ i(vprobe) from=3499n to=3900n
 .meas tran err_p200ns param='abs(q_p200ns-pump_ua*1e-6*dt_p200ns)/abs(pump_ua*1e-6*dt_p200ns)*100'
 .meas tran dt_m200ns trig v(xdut.ref_b) val={vdd/2} rise=8 targ v(xdut.fb_b) val={vdd/2} rise=8
-.meas tran q_m200ns integ i(vprobe) from=3999n to=4230n
+.meas tran q_m200ns integ i(vprobe) from=3999n to=4400n
 .meas tran err_m200ns param='abs(q_m200ns-pump_ua*1e-6*dt_m200ns)/abs(pump_ua*1e-6*dt_m200ns)*100'
 
 * pumping currents in the middle of the 200 ns pulses
