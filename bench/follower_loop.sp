@@ -20,6 +20,11 @@ VPROBE inn dump dc 0 ac 1
 IINJ 0 dump dc 0 ac 0
 
 .control
+* Tail headroom at the operating point
+op
+let tail_headroom_mv = (abs(@n.xfollower.xmptail.nsg13_lv_pmos[vds]) - abs(@n.xfollower.xmptail.nsg13_lv_pmos[vdss]))*1e3
+print tail_headroom_mv
+
 * Inject a voltage
 ac dec 20 1 10g
 let tv = -v(dump)/v(inn)
