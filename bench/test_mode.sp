@@ -1,64 +1,97 @@
 test_mode: forced UP and DN currents at TEST against the pumping currents
 
 .include ../spice/charge_path.spice
+.include ../spice/loop_filter.spice
 
 * supplies and bias
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vdd}
-ibias VDDA IBIAS 10u
+ibias_forced VDDA IBIAS_FORCED 10u
+ibias_pumping VDDA IBIAS_PUMPING 10u
 
-* static pins: the PFD is held in reset, so only TM_UP and TM_DN set UP and DN
-* Out of reset the flip-flops have no defined state at DC, and one can hold DN on.
-vref REF 0 0
-vfb FB 0 0
-vreset RESETN 0 0
-vtm_up TM_UP 0 {vdd*up_on}
-vtm_dn TM_DN 0 {vdd*dn_on}
-vtm_meas TM_MEAS 0 {vdd*measure}
+* REF at 1 MHz, 200 ps edges through 1 kOhm, first edge at 1 us
+vref ref_source 0 pulse(0 {vdd} 1u 200p 200p 499.8n 1u)
+rref_forced ref_source REF_FORCED 1k
+rref_pumping ref_source REF_PUMPING 1k
 
-* tester holds both pins at 0.35 V
-vout CP_OUT 0 0.35
-vtest TEST 0 0.35
+* no carrier, so FB stays low
+vfb fb_source 0 0
+rfb_forced fb_source FB_FORCED 1k
+rfb_pumping fb_source FB_PUMPING 1k
 
-xdut VDDA VDDD 0 REF FB IBIAS RESETN TM_UP TM_DN TM_MEAS CP_OUT TEST charge_path
+* static pins
+.param up_on=0 dn_on=0
+vtm_up tm_up_source 0 {vdd*up_on}
+rtm_up_forced tm_up_source TM_UP_FORCED 1k
+rtm_up_pumping tm_up_source TM_UP_PUMPING 1k
+vtm_dn tm_dn_source 0 {vdd*dn_on}
+rtm_dn_forced tm_dn_source TM_DN_FORCED 1k
+rtm_dn_pumping tm_dn_source TM_DN_PUMPING 1k
+vhigh high_source 0 {vdd}
+vlow low_source 0 0
 
-.param up_on=0 dn_on=0 measure=0
+* test mode as the tester runs it: RESETN high, TM_MEAS high
+rreset_forced high_source RESETN_FORCED 1k
+rmeas_forced high_source TM_MEAS_FORCED 1k
+xforced VDDA VDDD 0 REF_FORCED FB_FORCED IBIAS_FORCED RESETN_FORCED TM_UP_FORCED TM_DN_FORCED
++ TM_MEAS_FORCED CP_FORCED TEST_FORCED charge_path
+
+* CP_OUT on the discharged loop filter, which the tester can't reach
+xfilter CP_FORCED VCTRL 0 loop_filter
+.ic v(CP_FORCED)=0 v(xfilter.n1)=0 v(VCTRL)=0
+vtest TEST_FORCED 0 0.35
+
+* pumping reference: PFD held in reset, TM_MEAS low, CP_OUT held at 0.35 V
+rreset_pumping low_source RESETN_PUMPING 1k
+rmeas_pumping low_source TM_MEAS_PUMPING 1k
+xpumping VDDA VDDD 0 REF_PUMPING FB_PUMPING IBIAS_PUMPING RESETN_PUMPING TM_UP_PUMPING TM_DN_PUMPING
++ TM_MEAS_PUMPING CP_PUMPING TEST_PUMPING charge_path
+vout CP_PUMPING 0 0.35
+vtest_pumping TEST_PUMPING 0 0.35
+
+* supply for the control section
+.csparam vdd={vdd}
+
+.save i(vtest) i(vout) v(CP_FORCED) v(xforced.up) v(xforced.dn) v(xforced.vbp)
 
 .control
-* pumping currents at CP_OUT
+* UP forced
 alterparam up_on=1
 reset
-op
-let i_up_out = i(vout)
+tran 1n 6u
+meas tran i_up_test avg i(vtest) from=2.5u to=5.5u
+meas tran i_up_out avg i(vout) from=2.5u to=5.5u
+meas tran dn_during_up max v(xforced.dn) from=0.5u to=6u
+meas tran cp_up_max max v(CP_FORCED) from=0 to=6u
+
+* DN forced
 alterparam up_on=0
 alterparam dn_on=1
 reset
-op
-let i_dn_out = -i(vout)
+tran 1n 6u
+meas tran i_dn_test avg i(vtest) from=2.5u to=5.5u
+meas tran i_dn_out avg i(vout) from=2.5u to=5.5u
+meas tran up_during_dn max v(xforced.up) from=0.5u to=6u
+meas tran cp_dn_max max v(CP_FORCED) from=0 to=6u
 
-* forced currents at TEST
-alterparam measure=1
-alterparam dn_on=0
-alterparam up_on=1
-reset
-op
-let i_up_test = i(vtest)
-alterparam up_on=0
-alterparam dn_on=1
-reset
-op
-let i_dn_test = -i(vtest)
-
-* report in microamps and percent, from the four operating points
-let i_up_out_ua = op1.i_up_out*1e6
-let i_dn_out_ua = op2.i_dn_out*1e6
-let i_up_test_ua = op3.i_up_test*1e6
-let i_dn_test_ua = op4.i_dn_test*1e6
+* report in microamps and percent
+let i_up_out_ua = tran1.i_up_out*1e6
+let i_up_test_ua = tran1.i_up_test*1e6
+let i_dn_out_ua = -i_dn_out*1e6
+let i_dn_test_ua = -i_dn_test*1e6
 let up_error_pct = abs(i_up_test_ua - i_up_out_ua)/abs(i_up_out_ua)*100
 let dn_error_pct = abs(i_dn_test_ua - i_dn_out_ua)/abs(i_dn_out_ua)*100
 let error_pct = up_error_pct
 if dn_error_pct > up_error_pct
   let error_pct = dn_error_pct
+end
+
+* flag a set flip-flop and a charged filter, as a share of the supply and in millivolts
+let stray_dn_frac = tran1.dn_during_up/$&vdd
+let stray_up_frac = up_during_dn/$&vdd
+let cp_out_max_mv = tran1.cp_up_max*1e3
+if cp_dn_max > tran1.cp_up_max
+  let cp_out_max_mv = cp_dn_max*1e3
 end
 
 * fail the comparison when a pumping current is missing, since two leakages can agree
@@ -67,6 +100,7 @@ if abs(i_up_out_ua) < 1 | abs(i_dn_out_ua) < 1
   let error_pct = 100
 end
 print i_up_out_ua i_dn_out_ua i_up_test_ua i_dn_test_ua up_error_pct dn_error_pct error_pct
+print stray_up_frac stray_dn_frac cp_out_max_mv
 quit
 .endc
 
