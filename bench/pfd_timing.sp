@@ -43,7 +43,7 @@ Vtm_meas tm_meas_src 0 PWL(0 0 5949.9n 0 5950.1n {vdd} 7949.9n {vdd} 7950.1n 0)
 Rtm_meas tm_meas_src tm_meas 1k
 
 * Device under test
-Xpfd vdda 0 ref fb resetn tm_up tm_dn up upb dn dnb pfd
+Xpfd vdda 0 ref fb resetn tm_meas tm_up tm_dn up upb dn dnb pfd
 Xsw vdda 0 tm_meas up upb dn dnb su sd test guo gud gdo gdd test_switch
 
 * Pump source and sink, 20 uA each
