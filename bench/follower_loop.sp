@@ -11,7 +11,7 @@ VGUO guo 0 {vdd}
 VGUD gud 0 0
 VGDO gdo 0 0
 VGDD gdd 0 {vdd}
-xpump vdda 0 ibias guo gud gdo gdd su sd cp_out dump vbp vbn pump
+xpump vdda 0 ibias guo gud gdo gdd su sd cp_out dump vbp vbp vbn pump
 xfollower vdda 0 cp_out inn dump vbp follower
 
 * Top-level OUT to INN wire, opened by the probe

@@ -16,7 +16,7 @@ VGDD gdd 0 {vdd*upon}
 VCP cp_out 0 0.35
 
 * Pump with the follower wired as in the macro
-xpump vdda 0 ibias guo gud gdo gdd su sd cp_out dump vbp vbn pump
+xpump vdda 0 ibias guo gud gdo gdd su sd cp_out dump vbp vbp vbn pump
 xfollower vdda 0 cp_out dump dump vbp follower
 
 .save v(cp_out) v(su) v(sd) i(vcp) @n.xpump.xmndn.nsg13_lv_nmos[vdss]

@@ -14,7 +14,7 @@ xgdd gdd vdda vdda 0 sg13g2_buf_1
 
 * Pump, follower and the real loop filter
 .include spice/loop_filter.spice
-xpump vdda 0 ibias guo gud gdo gdd su sd cp_out dump vbp vbn pump
+xpump vdda 0 ibias guo gud gdo gdd su sd cp_out dump vbp vbp vbn pump
 xfollower vdda 0 cp_out dump dump vbp follower
 VSENSE cp_out cp 0
 xfilter cp vctrl 0 loop_filter

@@ -15,8 +15,9 @@ C {iopin.sym} -400 -390 0 0 {name=p8 lab=SU}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=SD}
 C {iopin.sym} -400 -330 0 0 {name=p10 lab=CP_OUT}
 C {iopin.sym} -400 -300 0 0 {name=p11 lab=DUMP}
-C {opin.sym} -400 -270 0 0 {name=p12 lab=VBP}
-C {opin.sym} -400 -240 0 0 {name=p13 lab=VBN}
+C {opin.sym} -400 -270 0 0 {name=p14 lab=VBP_DIODE}
+C {ipin.sym} -400 -240 0 0 {name=p12 lab=VBP}
+C {opin.sym} -400 -210 0 0 {name=p13 lab=VBN}
 T {Bias and replica} -400 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -630 0 1 {name=l1 lab=IBIAS}
@@ -54,23 +55,24 @@ C {lab_pin.sym} 20 400 0 1 {name=l22 lab=VDDA}
 T {copy of MPUO, on} 80 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPDIODE l=3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l23 lab=VDDA}
-C {lab_pin.sym} -20 600 0 0 {name=l24 lab=VBP}
-C {lab_pin.sym} 20 630 0 1 {name=l25 lab=VBP}
+C {lab_pin.sym} -20 600 0 0 {name=l24 lab=VBP_DIODE}
+C {lab_pin.sym} 20 630 0 1 {name=l25 lab=VBP_DIODE}
 C {lab_pin.sym} 20 600 0 1 {name=l26 lab=VDDA}
 T {one MPUP finger, 2.5 uA} 80 580 0 0 0.2 0.2 {}
+T {VBP_DIODE is joined to VBP outside the cell, so that a testbench can open the bias loop at that wire.} -400 -150 0 0 0.2 0.2 {}
 T {Hold Y at CP_OUT} 700 -700 0 0 0.2 0.2 {}
 T {MPSENSE and MPLEVEL copy CP_OUT to V1 through a gate, and MNSHIFT and MNHOLD put Y there.} 700 950 0 0 0.2 0.2 {}
 T {The replica then sees the pumping drain voltage even while the follower carries a dumped 20 uA.} 700 980 0 0 0.2 0.2 {}
 T {MNFLOOR keeps Y near 0.2 V while CP_OUT is lower, because a replica at 0 V carries no current} 700 1030 0 0 0.2 0.2 {}
 T {and would leave VBP at VDDA with the loop filter discharged.} 700 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -600 0 0 {name=MNHOLD l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -630 0 1 {name=l27 lab=VBP}
+C {lab_pin.sym} 720 -630 0 1 {name=l27 lab=VBP_DIODE}
 C {lab_pin.sym} 680 -600 0 0 {name=l28 lab=VCAS}
 C {lab_pin.sym} 720 -570 0 1 {name=l29 lab=Y}
 C {lab_pin.sym} 720 -600 0 1 {name=l30 lab=VSS}
 T {same size and current as MNSHIFT, so Y equals V1} 780 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -400 0 0 {name=MNFLOOR l=4u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -430 0 1 {name=l31 lab=VBP}
+C {lab_pin.sym} 720 -430 0 1 {name=l31 lab=VBP_DIODE}
 C {lab_pin.sym} 680 -400 0 0 {name=l32 lab=IBIAS}
 C {lab_pin.sym} 720 -370 0 1 {name=l33 lab=Y}
 C {lab_pin.sym} 720 -400 0 1 {name=l34 lab=VSS}
@@ -173,3 +175,7 @@ C {sg13g2_pr/cap_cpara.sym} 2100 150 0 0 {name=CW6 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 2100 120 0 1 {name=l93 lab=SD}
 C {lab_pin.sym} 2100 180 0 1 {name=l94 lab=VSS}
 T {estimate} 2140 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 300 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2100 270 0 1 {name=l95 lab=VBP_DIODE}
+C {lab_pin.sym} 2100 330 0 1 {name=l96 lab=VSS}
+T {estimate} 2140 290 0 0 0.2 0.2 {}

@@ -1,0 +1,45 @@
+Pump bias loop gain
+
+* Supply, bias and output level
+VDD vdda 0 {vdd}
+IBIAS vdda ibias 10u
+.param vout=0.35
+VOUT cp_out 0 {vout}
+
+* Pump idle, both currents steered to DUMP
+VGUO guo 0 {vdd}
+VGUD gud 0 0
+VGDO gdo 0 0
+VGDD gdd 0 {vdd}
+xpump vdda 0 ibias guo gud gdo gdd su sd cp_out dump vbp_diode vbp vbn pump
+xfollower vdda 0 cp_out dump dump vbp follower
+
+* Top-level diode to VBP wire, opened by the probe
+XCWIRE vbp_diode 0 cparasitic C=10f
+VPROBE vbp vbp_diode dc 0 ac 1
+IINJ 0 vbp_diode dc 0 ac 0
+
+.control
+* Inject a voltage
+ac dec 20 1 10g
+let tv = -v(vbp_diode)/v(vbp)
+
+* Inject a current
+alter @vprobe[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 1 10g
+let ti = (1 + i(vprobe))/(-i(vprobe))
+
+* Combine the two (Tian)
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_db = vdb(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac phase_at_ugf find loop_deg at=ugf_hz
+meas ac dc_gain_db find loop_db at=1
+let unity_gain_mhz = ugf_hz/1e6
+let phase_margin_deg = 180 + phase_at_ugf
+print unity_gain_mhz phase_margin_deg
+.endc
+
+.end
