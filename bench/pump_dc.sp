@@ -15,11 +15,16 @@ VGDD gdd 0 {vdd*upon}
 * Output held by the bench
 VCP cp_out 0 0.35
 
+* Test pin and mode
+.param measure=0
+VTEST test 0 0.35
+VTM tm_meas 0 {vdd*measure}
+
 * Pump with the follower wired as in the macro
-xpump vdda 0 ibias guo gud gdo gdd su sd cp_out dump vbp vbp vbn pump
+xpump vdda 0 ibias tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
 xfollower vdda 0 cp_out dump dump vbp follower
 
-.save v(cp_out) v(su) v(sd) i(vcp) @n.xpump.xmndn.nsg13_lv_nmos[vdss]
+.save v(cp_out) v(su) v(sd) i(vcp) @n.xpump.xmndn.nsg13_lv_nmos[vdss] v(test) v(xpump.sense)
 
 .control
 * UP alone on
@@ -54,6 +59,21 @@ else
   let mismatch_pct = mismatch_low
 end
 print mismatch_pct
+
+* Sensed pin passed to MPSENSE, CP_OUT and TEST each from 0 to 0.4 V
+dc vcp 0 0.4 0.05 vtest 0 0.4 0.05
+let out_error = abs(v(xpump.sense) - v(cp_out))*1e3
+meas dc sense_out_mv max out_error
+alterparam measure=1
+reset
+dc vcp 0 0.4 0.05 vtest 0 0.4 0.05
+let test_error = abs(v(xpump.sense) - v(test))*1e3
+meas dc sense_test_mv max test_error
+let sense_error_mv = sense_test_mv
+if dc3.sense_out_mv > sense_test_mv
+  let sense_error_mv = dc3.sense_out_mv
+end
+print sense_error_mv
 .endc
 
 .end

@@ -12,9 +12,14 @@ xgud gud vdda vdda 0 sg13g2_buf_1
 xgdo gdo 0 vdda 0 sg13g2_buf_1
 xgdd gdd vdda vdda 0 sg13g2_buf_1
 
+* Normal mode, test pin on its pad
+VTM tm_meas 0 0
+CTEST_PAD test 0 1p
+RTEST_PAD test 0 10meg
+
 * Pump, follower and the real loop filter
 .include spice/loop_filter.spice
-xpump vdda 0 ibias guo gud gdo gdd su sd cp_out dump vbp vbp vbn pump
+xpump vdda 0 ibias tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
 xfollower vdda 0 cp_out dump dump vbp follower
 VSENSE cp_out cp 0
 xfilter cp vctrl 0 loop_filter

@@ -7,17 +7,19 @@ E {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=IBIAS}
-C {ipin.sym} -400 -510 0 0 {name=p4 lab=GUO}
-C {ipin.sym} -400 -480 0 0 {name=p5 lab=GUD}
-C {ipin.sym} -400 -450 0 0 {name=p6 lab=GDO}
-C {ipin.sym} -400 -420 0 0 {name=p7 lab=GDD}
-C {iopin.sym} -400 -390 0 0 {name=p8 lab=SU}
-C {iopin.sym} -400 -360 0 0 {name=p9 lab=SD}
-C {iopin.sym} -400 -330 0 0 {name=p10 lab=CP_OUT}
-C {iopin.sym} -400 -300 0 0 {name=p11 lab=DUMP}
-C {opin.sym} -400 -270 0 0 {name=p14 lab=VBP_DIODE}
-C {ipin.sym} -400 -240 0 0 {name=p12 lab=VBP}
-C {opin.sym} -400 -210 0 0 {name=p13 lab=VBN}
+C {ipin.sym} -400 -510 0 0 {name=p4 lab=TM_MEAS}
+C {ipin.sym} -400 -480 0 0 {name=p5 lab=GUO}
+C {ipin.sym} -400 -450 0 0 {name=p6 lab=GUD}
+C {ipin.sym} -400 -420 0 0 {name=p7 lab=GDO}
+C {ipin.sym} -400 -390 0 0 {name=p8 lab=GDD}
+C {iopin.sym} -400 -360 0 0 {name=p9 lab=SU}
+C {iopin.sym} -400 -330 0 0 {name=p10 lab=SD}
+C {iopin.sym} -400 -300 0 0 {name=p11 lab=CP_OUT}
+C {iopin.sym} -400 -270 0 0 {name=p12 lab=TEST}
+C {iopin.sym} -400 -240 0 0 {name=p13 lab=DUMP}
+C {opin.sym} -400 -210 0 0 {name=p14 lab=VBP_DIODE}
+C {ipin.sym} -400 -180 0 0 {name=p15 lab=VBP}
+C {opin.sym} -400 -150 0 0 {name=p16 lab=VBN}
 T {Bias and replica} -400 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -630 0 1 {name=l1 lab=IBIAS}
@@ -59,11 +61,11 @@ C {lab_pin.sym} -20 600 0 0 {name=l24 lab=VBP_DIODE}
 C {lab_pin.sym} 20 630 0 1 {name=l25 lab=VBP_DIODE}
 C {lab_pin.sym} 20 600 0 1 {name=l26 lab=VDDA}
 T {one MPUP finger, 2.5 uA} 80 580 0 0 0.2 0.2 {}
-T {VBP_DIODE is joined to VBP outside the cell, so that a testbench can open the bias loop at that wire.} -400 -150 0 0 0.2 0.2 {}
-T {Hold Y at CP_OUT} 700 -700 0 0 0.2 0.2 {}
-T {MPSENSE and MPLEVEL copy CP_OUT to V1 through a gate, and MNSHIFT and MNHOLD put Y there.} 700 950 0 0 0.2 0.2 {}
+T {VBP_DIODE is joined to VBP outside the cell, so that a testbench can open the bias loop at that wire.} -400 -90 0 0 0.2 0.2 {}
+T {Hold Y at the sensed pin} 700 -700 0 0 0.2 0.2 {}
+T {MPSENSE and MPLEVEL copy SENSE (CP_OUT, or TEST while TM_MEAS is high) to V1 through a gate, and MNSHIFT and MNHOLD put Y there.} 700 950 0 0 0.2 0.2 {}
 T {The replica then sees the pumping drain voltage even while the follower carries a dumped 20 uA.} 700 980 0 0 0.2 0.2 {}
-T {MNFLOOR keeps Y near 0.2 V while CP_OUT is lower, because a replica at 0 V carries no current} 700 1030 0 0 0.2 0.2 {}
+T {MNFLOOR keeps Y near 0.2 V while SENSE is lower, because a replica at 0 V carries no current} 700 1030 0 0 0.2 0.2 {}
 T {and would leave VBP at VDDA with the loop filter discharged.} 700 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -600 0 0 {name=MNHOLD l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -630 0 1 {name=l27 lab=VBP_DIODE}
@@ -97,7 +99,7 @@ C {lab_pin.sym} 720 200 0 1 {name=l46 lab=VDDA}
 T {two MPUP fingers, 5 uA} 780 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPSENSE l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l47 lab=W}
-C {lab_pin.sym} 680 400 0 0 {name=l48 lab=CP_OUT}
+C {lab_pin.sym} 680 400 0 0 {name=l48 lab=SENSE}
 C {lab_pin.sym} 720 430 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 720 400 0 1 {name=l50 lab=W}
 T {weak inversion, own well: W stays below VDDA at 0.4 V} 780 380 0 0 0.2 0.2 {}
@@ -106,7 +108,7 @@ C {lab_pin.sym} 720 570 0 1 {name=l51 lab=W}
 C {lab_pin.sym} 680 600 0 0 {name=l52 lab=V1}
 C {lab_pin.sym} 720 630 0 1 {name=l53 lab=V1}
 C {lab_pin.sym} 720 600 0 1 {name=l54 lab=W}
-T {copy of MPSENSE, so V1 equals CP_OUT} 780 580 0 0 0.2 0.2 {}
+T {copy of MPSENSE, so V1 equals SENSE} 780 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MNLSINK l=4u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 770 0 1 {name=l55 lab=V1}
 C {lab_pin.sym} 680 800 0 0 {name=l56 lab=VBN}
@@ -179,3 +181,34 @@ C {sg13g2_pr/cap_cpara.sym} 2100 300 0 0 {name=CW7 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 2100 270 0 1 {name=l95 lab=VBP_DIODE}
 C {lab_pin.sym} 2100 330 0 1 {name=l96 lab=VSS}
 T {estimate} 2140 290 0 0 0.2 0.2 {}
+T {Sense select} 2800 -700 0 0 0.2 0.2 {}
+T {SENSE drives only the gate of MPSENSE, so a small NMOS passes 0 to 0.4 V exactly at DC.} 2800 350 0 0 0.2 0.2 {}
+T {In test mode the replica then sees the drain voltage of the TEST legs, while CP_OUT stays on the loop filter.} 2800 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -600 0 0 {name=MNSELOUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -630 0 1 {name=l97 lab=CP_OUT}
+C {lab_pin.sym} 2780 -600 0 0 {name=l98 lab=measb}
+C {lab_pin.sym} 2820 -570 0 1 {name=l99 lab=SENSE}
+C {lab_pin.sym} 2820 -600 0 1 {name=l100 lab=VSS}
+T {small: little load on CP_OUT} 2880 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -400 0 0 {name=MNSELTEST l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -430 0 1 {name=l101 lab=TEST}
+C {lab_pin.sym} 2780 -400 0 0 {name=l102 lab=TM_MEAS}
+C {lab_pin.sym} 2820 -370 0 1 {name=l103 lab=SENSE}
+C {lab_pin.sym} 2820 -400 0 1 {name=l104 lab=VSS}
+T {copy of MNSELOUT} 2880 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=MPMEAS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -230 0 1 {name=l105 lab=VDDA}
+C {lab_pin.sym} 2780 -200 0 0 {name=l106 lab=TM_MEAS}
+C {lab_pin.sym} 2820 -170 0 1 {name=l107 lab=measb}
+C {lab_pin.sym} 2820 -200 0 1 {name=l108 lab=VDDA}
+T {static: small} 2880 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MNMEAS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l109 lab=measb}
+C {lab_pin.sym} 2780 0 0 0 {name=l110 lab=TM_MEAS}
+C {lab_pin.sym} 2820 30 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 2820 0 0 1 {name=l112 lab=VSS}
+T {static: small} 2880 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 200 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2800 170 0 1 {name=l113 lab=SENSE}
+C {lab_pin.sym} 2800 230 0 1 {name=l114 lab=VSS}
+T {estimate} 2840 190 0 0 0.2 0.2 {}
