@@ -10,7 +10,8 @@ Vref ref_src 0 PULSE(0 {vdd} 199.9n 200p 200p 499.8n 1u)
 Rref ref_src ref_in 1k
 Xbref ref ref_in vdd 0 sg13g2_buf_2
 
-* Feedback: 20 ns late under reset, in step, 2 ns late, 2 ns early, in step, 50 ps late, 50 ps early
+* Feedback: 20 ns late under reset, in step, 2 ns late, 2 ns early, in step, 50 ps late, 50 ps early,
+* and last a 4 ns pulse 20 ns early, as the counters give it
 Vfb fb_src 0 PWL(
 + 0 0 219.9n 0 220.1n {vdd} 699.9n {vdd}
 + 700.1n 0 1199.9n 0 1200.1n {vdd} 1699.9n {vdd}
@@ -24,7 +25,7 @@ Vfb fb_src 0 PWL(
 + 8700.1n 0 9199.9n 0 9200.1n {vdd} 9699.9n {vdd}
 + 9700.1n 0 10199.95n 0 10200.15n {vdd} 10699.9n {vdd}
 + 10700.1n 0 11199.85n 0 11200.05n {vdd} 11699.9n {vdd}
-+ 11700.1n 0)
++ 11700.1n 0 12179.9n 0 12180.1n {vdd} 12183.9n {vdd} 12184.1n 0)
 Rfb fb_src fb_in 1k
 Xbfb fb fb_in vdd 0 sg13g2_buf_2
 
@@ -72,7 +73,7 @@ Vtest test 0 0.35
 
 * Tighten the truncation error on edges. At the default trtol the skew moved by 3 ps with the step size.
 .options trtol=1
-.tran 1p 12u 0 2n
+.tran 1p 12.6u 0 2n
 
 * Hold in reset
 .meas tran hold_up_max max v(up) from=100n to=850n
@@ -166,5 +167,11 @@ Vtest test 0 0.35
 .meas tran iout_dn avg i(vcp) from=9.3u to=9.65u
 .meas tran test_up_error_pct param='abs(itest_up/iout_up-1)*100'
 .meas tran test_dn_error_pct param='abs(itest_dn/iout_dn-1)*100'
+
+* Short FB pulse ahead of REF: DN set, then cleared by the reset while FB is low again
+.meas tran short_fb_set_max max v(dn) from=12.17u to=12.23u
+.meas tran short_fb_left_max max v(dn) from=12.25u to=12.6u
+.meas tran short_fb_set_frac param='short_fb_set_max/vdd'
+.meas tran short_fb_left_frac param='short_fb_left_max/vdd'
 
 .end
