@@ -58,7 +58,7 @@ vtest_pumping TEST_PUMPING 0 0.35
 * UP forced
 alterparam up_on=1
 reset
-tran 1n 6u
+tran 10n 6u
 meas tran i_up_test avg i(vtest) from=2.5u to=5.5u
 meas tran i_up_out avg i(vout) from=2.5u to=5.5u
 meas tran dn_during_up max v(xforced.dn) from=0.5u to=6u
@@ -68,7 +68,7 @@ meas tran cp_up_max max v(CP_FORCED) from=0 to=6u
 alterparam up_on=0
 alterparam dn_on=1
 reset
-tran 1n 6u
+tran 10n 6u
 meas tran i_dn_test avg i(vtest) from=2.5u to=5.5u
 meas tran i_dn_out avg i(vout) from=2.5u to=5.5u
 meas tran up_during_dn max v(xforced.up) from=0.5u to=6u
