@@ -125,3 +125,107 @@ part is not built yet, the finding stays on the pending list.
        always has drain voltage and VBP stays alive.
      - pump_start ramps the supply with the real loop filter discharged and
        UP held on (project row pump_startup, 18 to 22 uA at every corner)
+
+Review of the working path
+--------------------------
+
+The whole path on schematics was read through its netlists and testbenches
+and tried in short runs of one testbench at one corner. Each finding below
+was first shown by its failing case in the testbench named in the last
+column, then fixed at its cause and run again. Figures come from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 20 16
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - The forced UP current in test mode followed CP_OUT, not TEST
+     - TM_MEAS and TM_UP high, TEST held at 0.35 V, CP_OUT left on the
+       discharged loop filter. The replica sensed CP_OUT, the floor device
+       put its node at 0.19 V, and the forced current was 18.86 uA against
+       20.05 uA pumping at typical (5.9%).
+     - serious
+     - MPSENSE's gate is fed by two 0.5/0.13 um NMOS pass devices, from
+       CP_OUT while TM_MEAS is low and from TEST while it is high. They carry
+       no DC current, so the sensed level is exact to 1 uV at every corner.
+       The error is now 0.0004% at typical and 0.012% at worst.
+     - test_mode, run as a tester runs it (row test_current, every corner)
+   * - W2
+     - Test mode rested on RESETN being low
+     - RESETN high, REF running, no carrier. The operating point left both
+       flip-flops near 0.62 V, REF then left one set, and forced UP read
+       -1.2 uA at typical (error 106%).
+     - serious
+     - TM_MEAS holds both flip-flops in reset: NOR(TM_MEAS, NOT RESETN)
+       replaces RESETN at the reset NAND, so the reset-delay path is
+       unchanged (503.0 ps at typical before and after).
+     - test_mode with RESETN high and REF running (row test_current)
+   * - W3
+     - Part of each compare's charge arrived late
+     - +2 ns compare at typical: 95.8% of the charge within 10 ns of the
+       later edge, 94.2% at slow, 85 C. While the follower sourced the dumped
+       20 uA, TAIL moved 8 mV, and the 200/1 um input pair's 0.83 pF from
+       CP_OUT to TAIL and its well took charge and returned it over about
+       20 ns.
+     - serious
+     - The input pair is 52/0.25 um (13 um2, 0.6 mV of sigma, 43 fF on
+       CP_OUT) and the NMOS mirror 8/2 um. The share is now 99.4% at worst.
+       The pump's own late charge through MPSENSE and the switches is below
+       0.01 fC. Tail headroom at 0.4 V, 1.05 V, slow, -40 C fell from 67 to
+       33 mV, with the tail current still within 0.7%.
+     - charge_settled (project row charge_settled, at least 98% at every
+       corner); follower_loop prints the tail headroom
+   * - W4
+     - The pump's replica-bias loop is a feedback amplifier whose stability
+       no row showed
+     - Opened at the VBP diode it gave 87.9 and 89.8 degrees at typical, so
+       it was stable, but nothing held it while W1 and W3 changed the pump.
+     - serious
+     - The diode has its own pump port (VBP_DIODE), joined to VBP at the
+       level above, so a testbench can open the loop with a Tian probe.
+       Worst 86.0 degrees at slow, 85 C, 0.3 V.
+     - bias_loop (project row bias_loop_stability, at least 60 degrees at
+       0.3 and 0.4 V, every corner)
+   * - W5
+     - pump_charge's 200 ns compares left the output range
+     - Into the real filter CP_OUT reached 0.60 V and 0.24 V, while net_charge
+       is stated at 0.35 V.
+     - minor
+     - pump_charge holds CP_OUT at 0.35 V and gives each compare 200 ns to
+       settle. The path testbenches keep the real filter.
+     - pump_charge (row net_charge)
+   * - W6
+     - The channel word was read at the reload with no register of its own
+     - By reading: a word that changes near a reload edge can load S from one
+       word and M from another for one compare.
+     - minor
+     - Not fixed yet. It belongs to the counters' logic, which is not
+       complete.
+     - Pending: the counters' self-checking bench (row logic_bench)
+   * - W7
+     - No row held the charge under mismatch
+     - At typical, 4 of 30 samples give more than 10 ps of REF to FB skew
+       (sigma 6.6 ps, about 4.4 ps from the PFD and 3.3 ps from the kit
+       buffers).
+     - minor
+     - A 30-sample row on the +500 ps and -500 ps compares. Mean plus 3 sigma
+       of the charge error is 6.7%. The skew itself is printed and not gated.
+     - charge_mismatch (project row net_charge_mismatch, at most 15%)
+   * - W8
+     - A short FB pulse leading REF left DN set
+     - FB from the counters is one prescaler period wide (about 4 ns). When
+       it leads REF by more than that, the reset arrives while DN's clock is
+       low and the weak slave keeper wins, so DN stays on until a compare in
+       which REF leads (DN left at 100% of VDD at typical).
+     - serious
+     - A 0.3/0.13 um PMOS gated by the inverted reset clears each slave
+       directly. Reset delay and skew moved by less than 0.2 ps.
+     - pfd_timing with a 4 ns FB pulse 20 ns ahead of REF (project row
+       pfd_short_fb)

@@ -9,6 +9,12 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **Power-up deadlock with the loop filter discharged.** With CP_OUT at 0 V the replica node followed it down, the NMOS replica lost its drain voltage and VBP went to VDDA, so neither the UP source nor the follower tail conducted (1.3 nA into the filter at typical). MNFLOOR, gated about 0.2 V above VBN by R1 on the bias current that is always present, keeps Y near 0.2 V while CP_OUT is lower and turns off above 0.3 V. pump_start now measures 19.1 to 21.3 uA into the filter over the corners.
 - **Y sat 25 mV off its level.** MNSHIFT and MNHOLD had different finger widths. They now have the same geometry and current.
 - **Random sigma was 1.15% with 20/3 um NMOS mirrors.** The sink and its reference are now 28/4 um, which gives 0.92% (30 samples at typical).
+- **Late charge through the follower's input gates.** The 200/1 um input pair hung about 0.83 pF from CP_OUT to TAIL and its well, and TAIL moved 8 mV while the follower sourced the dumped 20 uA, so 4 to 6% of a 2 ns compare reached CP_OUT after 10 ns (charge_settled 94.2% at slow, 85 C). The pair is now 52/0.25 um in 8 fingers (13 um2, 43 fF), and 99.4% arrives within 10 ns at every corner on the schematic.
+- **Short input devices cost tail headroom.** At L = 0.25 um the PMOS threshold is about 35 mV higher, so at 0.4 V input, 1.05 V, slow, -40 C the tail keeps 33 mV of Vds above Vdsat idle and about 15 mV while sinking the dumped 20 uA (67 and 49 mV before). The tail current still holds within 0.7% there. The tail stays at 30 uA, because 40 uA settled only 0.1 to 0.2% better and costs another 10 mV.
+- **A small mirror load gave a high pole and a large offset.** The 4/1 um NMOS mirror had 2 mV of sigma. At 8/2 um in 4 fingers it has 1 mV, and its pole sits at 108 to 153 MHz.
+- **pump_charge drove the output out of range.** Into the real filter the 200 ns compares took CP_OUT to 0.24 and 0.60 V. The testbench now holds CP_OUT at 0.35 V and gives each compare 200 ns to settle.
+- **Coarse time steps read charge low.** A 200 to 500 ps maximum step reads a 2 ns compare 0.15 to 0.25 fC low against 50 ps. Shares are unaffected, and absolute charges carry about 0.5% of error, which the benches accept to keep CI short.
+- **A current inside a subcircuit can't be read as i(xdut.x1.vs) in .control.** Write the full source name, i(v.xdut.x1.vs).
 - **alter of a source to {vdd} inside .control fails** with only "no such vector". The benches use alterparam and reset instead.
 
 ## Prescaler
@@ -18,6 +24,17 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **The buffered PO edge lands 10 to 50 ps after a carrier rising edge at the slow corners.** Counting carrier rising edges between PO edges gave two false errors at slow, 85 C. Every period count (prescaler benches and the whole-path check) now counts carrier falling edges, which sit about half a period away from PO.
 - **ngspice ran both the `.control` run and the deck's own `.tran`** in a testbench whose control section did not end in `quit`, and the first run's `.meas` failed. A control section next to a `.tran` card now ends with `quit`.
 - **ngspice did not expand `$&state` inside a wrdata file name.** The name is set first with `set name = count_start_{$&state}.dat`.
+
+## Prescaler layout
+
+- **PCells came back as None.** The SG13_dev library loads only when KLAYOUT_PATH points at the kit's klayout folder, and `create_cell` fails without a message otherwise. The Makefile sets KLAYOUT_PATH on every klayout call.
+- **pSD.b between neighbouring PMOS devices.** Each PCell draws its own pSD, and devices 0.6 um apart leave a gap under 0.31 um. One pSD rectangle now covers the whole PMOS row.
+- **M1.d (minimum area) at the CK and DIV5 gate vias.** A via_stack landing is only 0.29 by 0.21 um, so Metal1 is widened to 0.45 um along each via row.
+- **M1.e beside the rails.** Metal1 wider than 0.3 um needs 0.22 um of space over a parallel run longer than 1 um, so the bridges keep 0.22 um from the rails.
+- **NBL.a inside the PMOS well.** The deck generates nBuLay in an NWell wider than 3 um in both directions, and that thin strip merged with the ntap1's own and failed its width. The script asserts that the well stays under 3 um tall.
+- **Ring inputs came out unequal.** Finger pitches compared as 0.50999 against 0.51, so some stages lost a contact and their input wires differed by 0.51 um. Each gate bar now has one contact, at its first finger, and the five inputs measure 4.17 to 4.18 um.
+- **A stopped ring voided the run instead of failing it.** prescaler_count exited 1 when it found no ripple, so signoff read the run as not measured, which is no catch. It now reports the errors that it counted, and a clean count with no ripple still fails.
+- **Size slips in the ring did not fail the division row.** The count fails only beyond the CK-high window of about 470 ps, and even the modulus switch at 0.15 um gave 440 ps of ripple with no error. The project row prescaler_ripple therefore holds the 350 ps budget in every sample at both slow corners, and the planted circuit fault is a connection slip.
 
 ## PFD and test switches
 
