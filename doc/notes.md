@@ -15,6 +15,7 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **pump_charge drove the output out of range.** Into the real filter the 200 ns compares took CP_OUT to 0.24 and 0.60 V. The testbench now holds CP_OUT at 0.35 V and gives each compare 200 ns to settle.
 - **Coarse time steps read charge low.** A 200 to 500 ps maximum step reads a 2 ns compare 0.15 to 0.25 fC low against 50 ps. Shares are unaffected, and absolute charges carry about 0.5% of error, which the benches accept to keep CI short.
 - **A current inside a subcircuit can't be read as i(xdut.x1.vs) in .control.** Write the full source name, i(v.xdut.x1.vs).
+- **Forced UP was 5.9% low with CP_OUT on the discharged filter.** The replica sensed CP_OUT in test mode too, so MNFLOOR put Y at 0.19 V instead of at the TEST level. MPSENSE's gate now selects TEST while TM_MEAS is high, through NMOS pass devices that carry no DC current.
 - **alter of a source to {vdd} inside .control fails** with only "no such vector". The benches use alterparam and reset instead.
 
 ## Prescaler
@@ -43,6 +44,8 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **NAND inputs on UP against NOR inputs on DN gave 2.4 ps of systematic skew.** The test switches' NOR is now sized (2.0/0.55 um) so that its input capacitance matches the NAND's, and the skew is -0.3 ps.
 - **The measured skew moved by 3 ps with the maximum time step.** pfd_timing sets `trtol=1`, after which the skew no longer depends on the step.
 - **Measures written as `find v(x) at=<another measure>` stop with "Undefined parameter",** and `{vdd}` inside a `param='...'` expression is a syntax error. The testbench uses `when` conditions and bare `vdd` inside `param` expressions.
+- **Test mode rested on RESETN being low.** With RESETN high the operating point left both flip-flops near 0.62 V, REF then left one set, and forced UP read -1.2 uA at typical. NOR(TM_MEAS, NOT RESETN) now feeds the reset NAND in place of RESETN, so TM_MEAS holds both flip-flops in reset and the reset-delay path is unchanged.
+- **A 4 ns FB pulse leading REF left DN set.** The reset arrived while the slave's clock was low, and the weak keeper could not be flipped within the reset pulse. A PMOS gated by the inverted reset now clears each slave directly.
 - **Skew under mismatch is still open.** At typical, 4 of 30 samples give more than 10 ps of REF to FB skew (sigma 6.9 ps). About a third of the spread comes from the kit buffers, and larger PFD devices stopped helping. The nominal row pfd_skew holds, and no row yet asks for mismatch on the skew.
 
 ## Testbenches
@@ -51,6 +54,8 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 - **The path check could not see a ring that stopped.** It compared only the periods between PO edges that were there, and its count of left-out periods compared two sums that are always equal. A record whose PO stops at 200 ns gave no error. The check now expects every period that ends at least one carrier cycle before the record does, and counts each one missing and each reload that never came. The same record now gives 25 errors, and the eleven CI records still give none.
 - **The compare testbenches could not load the macro file.** The counters' cosimulation model in it needs a delay that only the path testbenches set, so pump_charge and test_mode failed on an undefined parameter. PFD, test switches, pump and follower now form their own level, spice/charge_path.spice, which the macro and those testbenches include.
+- **pump_dc stopped on a vector that was not available.** After `reset` and a second `dc`, the earlier measures live in the older plot, so the deck reads them as `dc3.NAME`.
+- **test_mode took 2 minutes a corner at 1 ns steps.** The circuit is static between REF edges, and `tran 10n` gives the same figures in about 40 s.
 
 ## Counters and cosimulation
 
