@@ -74,13 +74,20 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | RESETN | input | Active low. Holds the counters, forces divide-by-4 and holds the PFD in reset |
 | CH6 to CH0 | input | Channel word, N = 860 + CH. Words above 100 give N = 960 |
 | TM_UP, TM_DN | input | Static. Force the UP or DN current on |
-| TM_MEAS | input | Static. Steers the pumping legs to TEST instead of CP_OUT |
+| TM_MEAS | input | Static. Steers the pumping legs to TEST instead of CP_OUT, points the pump's replica at TEST and holds the PFD in reset |
 | CP_OUT | analog | Pump output, 0.3 to 0.4 V |
 | TEST | analog | Test pin |
 
 ## Test mode
 
-To measure the pump current on a tester, hold RESETN low, set TM_MEAS high, set TM_UP or TM_DN high, and hold TEST at the output voltage (0.35 V). The forced current at TEST then equals the pumping current at CP_OUT within 2%. With RESETN low the PFD's flip-flops are held, so only the test pins set the steering drives.
+To measure the pump current on a tester, set TM_MEAS high, set TM_UP or TM_DN high, and hold TEST at the output voltage (0.35 V). The forced current at TEST then equals the pumping current at CP_OUT within 2%. TM_MEAS holds both PFD flip-flops in reset whatever RESETN does, so REF may keep running, and while it is high the pump's replica senses TEST instead of CP_OUT. CP_OUT stays on the on-chip loop filter, which the tester can't reach, and it may be discharged. The test_mode testbench runs exactly this case (RESETN high, REF running at 1 MHz, CP_OUT on the discharged filter) against the pumping currents measured with CP_OUT held at 0.35 V.
+
+| TM_MEAS | TM_UP | TM_DN | Current at TEST |
+|---|---|---|---|
+| 0 | x | x | none; the pump works into CP_OUT |
+| 1 | 1 | 0 | forced UP current, sourced |
+| 1 | 0 | 1 | forced DN current, sunk |
+| 1 | 1 | 1 | both, about zero net |
 
 ## Where things are
 
