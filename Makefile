@@ -50,6 +50,9 @@ build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -rd output=$@ -r $<
 	@test -s $@
 
+# the pump script takes its sizes from the LVS netlist
+build/gds/pump.gds: build/netlist/lvs/pump.spice
+
 # pictures of the layouts for the README, committed
 layout-png: $(PICTURES)
 

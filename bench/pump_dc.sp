@@ -24,7 +24,7 @@ VTM tm_meas 0 {vdd*measure}
 xpump vdda 0 ibias tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
 xfollower vdda 0 cp_out dump dump vbp follower
 
-.save v(cp_out) v(su) v(sd) i(vcp) @n.xpump.xmndn.nsg13_lv_nmos[vdss] v(test) v(xpump.sense)
+.save v(cp_out) v(su) v(sd) i(vcp) v(test) v(xpump.sense)
 
 .control
 * UP alone on
@@ -42,12 +42,12 @@ reset
 dc vcp 0.3 0.4 0.005
 let i_dn = -i(vcp)*1e6
 let cp_sd = (v(cp_out) - v(sd))*1e3
-let headroom = (v(sd) - @n.xpump.xmndn.nsg13_lv_nmos[vdss])*1e3
+let sd_mv = v(sd)*1e3
 meas dc i_dn_ua find i_dn at=0.35
 meas dc cp_sd_0p30_mv find cp_sd at=0.3
 meas dc cp_sd_0p35_mv find cp_sd at=0.35
 meas dc cp_sd_0p40_mv find cp_sd at=0.4
-meas dc sink_headroom_mv find headroom at=0.3
+meas dc sink_drain_mv find sd_mv at=0.3
 
 * Worst mismatch over the range, with its sign
 let mismatch = 200*(dc1.i_up - i_dn)/(dc1.i_up + i_dn)
