@@ -37,6 +37,17 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **A stopped ring voided the run instead of failing it.** prescaler_count exited 1 when it found no ripple, so signoff read the run as not measured, which is no catch. It now reports the errors that it counted, and a clean count with no ripple still fails.
 - **Size slips in the ring did not fail the division row.** The count fails only beyond the CK-high window of about 470 ps, and even the modulus switch at 0.15 um gave 440 ps of ripple with no error. The project row prescaler_ripple therefore holds the 350 ps budget in every sample at both slow corners, and the planted circuit fault is a connection slip.
 
+## Pump layout
+
+- **NBL.a at every ntap1 in a wide well.** The deck generates a buried layer 1 um inside any well wider than about 3 um, and the tie's own buried layer left a sliver under 1 um wide beside it. Every tie now sits at least 1.24 um inside its well edge, and the script checks this.
+- **M2.d on ports with one connection.** A Metal2 track that was only a via landing had too little area. Every track is drawn at least 0.6 um plus the via long.
+- **M1.d at the replica switches' gate contacts.** A contact that fed only a Metal2 jumper had nothing but its via landing, so a 0.3 by 0.32 um Metal1 pad is drawn there.
+- **V1.b on the W track.** Two same-net vias landed 0.22 um apart. The W well moved by 1 um, and the script stops on same-net vias closer than 0.47 um.
+- **R1's size was missed when the script read the netlist.** xschem continues the rppd line with `+`, so the script joins continuation lines before it reads sizes.
+- **The interleaved mirrors spread SU and SD.** Extraction gives 32 and 30 fF on those nodes against the 5 fF estimates, which moves net_charge at typical from 2.3% to 3.0%.
+- **A run folder of `signoff sim` can't be rerun in plain ngspice,** because the PSP models come back undefined. Waveforms are read by adding `wrdata` to the deck for one `signoff sim` run.
+- **The pump-alone testbench first held DUMP with a controlled source.** It now drives CP_OUT and DUMP from one bench source through two ammeters, so no ideal amplifier stands in for the follower.
+
 ## PFD and test switches
 
 - **The reset NAND made the later edge slow.** With q_up on the top NMOS of the reset NAND, Miller coupling from its falling output delayed whichever edge arrived second by 2 to 6 ps. q is now buffered and the AND is built from two NOR halves with swapped inputs, which cut the pulse-width error at 2 ns of phase error from 6.6 ps to 1.1 ps.
