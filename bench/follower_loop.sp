@@ -16,7 +16,14 @@ VTM tm_meas 0 0
 CTEST_PAD test 0 1p
 RTEST_PAD test 0 10meg
 xpump vdda 0 ibias tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
-xfollower vdda 0 cp_out inn dump vbp follower
+* Follower on its own supply branch, so that the tail current can be read
+VFOLLOWER vdda vdda_follower 0
+xfollower vdda_follower 0 cp_out inn dump vbp follower
+
+* One tail finger on VBP, drain on VSS
+* Its saturation voltage is the tail's, because both share gate, source and
+* geometry, and it keeps its name when the follower is extracted and renumbered.
+XMPTAILCOPY 0 vbp vdda vdda sg13_lv_pmos w=6u l=3u ng=1
 
 * Top-level OUT to INN wire, opened by the probe
 XCWIRE dump 0 cparasitic C=10f
@@ -26,8 +33,15 @@ IINJ 0 dump dc 0 ac 0
 .control
 * Tail headroom at the operating point
 op
-let tail_headroom_mv = (abs(@n.xfollower.xmptail.nsg13_lv_pmos[vds]) - abs(@n.xfollower.xmptail.nsg13_lv_pmos[vdss]))*1e3
-print tail_headroom_mv
+let tail_vds = v(vdda_follower) - v(xfollower.tail)
+let tail_headroom_mv = (tail_vds - @n.xmptailcopy.nsg13_lv_pmos[vdss])*1e3
+let tail_ua = i(vfollower)*1e6
+print tail_headroom_mv tail_ua
+
+* Tail current from an output of 0.3 V to 0.4 V
+dc vout 0.3 0.4 0.1
+let tail_current_change_pct = (i(vfollower)[1]/i(vfollower)[0] - 1)*100
+print tail_current_change_pct
 
 * Inject a voltage
 ac dec 20 1 10g
