@@ -56,6 +56,34 @@ class PathLongTableTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as root, self.assertRaises(FileNotFoundError):
             path_long_table.table(root)
 
+    def test_sources_name_extracted_and_schematic_cells(self):
+        print("path_long_table: the netlists folder tells extracted cells from schematic ones")
+        with tempfile.TemporaryDirectory() as root:
+            folder = Path(root, "netlists")
+            folder.mkdir()
+            (folder / "pump.spice").write_text("* pump, extracted by Magic\n.subckt pump A B\n.ends\n")
+            (folder / "pfd.schematic.spice").write_text("* pfd\n.subckt pfd A B\n.ends\n")
+            extracted, schematic = path_long_table.netlist_sources(root)
+        self.assertEqual(extracted, ["pump"])
+        self.assertEqual(schematic, ["pfd"])
+        sentence = path_long_table.sources_sentence(extracted, schematic)
+        self.assertIn("extracted layouts of pump", sentence)
+        self.assertIn("schematics of pfd", sentence)
+
+    def test_missing_netlists_fail(self):
+        print("path_long_table: a run folder without netlists is an error")
+        with tempfile.TemporaryDirectory() as root, self.assertRaises(FileNotFoundError):
+            path_long_table.netlist_sources(root)
+
+    def test_unknown_netlist_fails(self):
+        print("path_long_table: a netlist that is neither schematic nor extracted is an error")
+        with tempfile.TemporaryDirectory() as root:
+            folder = Path(root, "netlists")
+            folder.mkdir()
+            (folder / "pump.spice").write_text("garbage\n")
+            with self.assertRaises(ValueError):
+                path_long_table.netlist_sources(root)
+
 
 if __name__ == "__main__":
     unittest.main()

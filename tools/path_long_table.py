@@ -22,6 +22,32 @@ def read_run(folder):
     return figures, missing, run_seconds(folder)
 
 
+def netlist_sources(out):
+    """Cells simulated from extracted layouts and from schematics, by the netlists that signoff sim kept."""
+    folder = Path(out) / "netlists"
+    extracted, schematic = [], []
+    for path in sorted(folder.glob("*.spice")):
+        if path.name.endswith(".schematic.spice"):
+            schematic.append(path.name[: -len(".schematic.spice")])
+            continue
+        lines = path.read_text(errors="replace").splitlines()
+        if not lines or "extracted" not in lines[0]:
+            raise ValueError(f"{path} is neither a schematic nor an extracted netlist")
+        extracted.append(path.stem)
+    if not extracted and not schematic:
+        raise FileNotFoundError(f"no netlists under {folder}")
+    return extracted, schematic
+
+
+def sources_sentence(extracted, schematic):
+    parts = []
+    if extracted:
+        parts.append("extracted layouts of " + ", ".join(extracted))
+    if schematic:
+        parts.append("schematics of " + ", ".join(schematic))
+    return "The runs simulate the " + " and the ".join(parts) + "."
+
+
 def table(out):
     runs = sorted(Path(out).glob("spec/path_long_*/*"))
     if not runs:
@@ -44,8 +70,9 @@ def main(argv):
     print("# Long path runs\n")
     print("Written by tools/path_long_table.py from `make path-long`: two whole compare cycles at N = 860 and N = 960,")
     print("typical corner, carrier at N times the 1 MHz reference, counters preset 20 periods before the first reload.")
-    print("Figures come from the schematics. A run that failed is listed with what it did not print.\n")
-    print(table(argv[1]))
+    rows = table(argv[1])
+    print(sources_sentence(*netlist_sources(argv[1])) + " A run that failed is listed with what it did not print.\n")
+    print(rows)
     return 0
 
 
