@@ -48,6 +48,15 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **A run folder of `signoff sim` can't be rerun in plain ngspice,** because the PSP models come back undefined. Waveforms are read by adding `wrdata` to the deck for one `signoff sim` run.
 - **The pump-alone testbench first held DUMP with a controlled source.** It now drives CP_OUT and DUMP from one bench source through two ammeters, so no ideal amplifier stands in for the follower.
 
+## Follower layout
+
+- **The input pair's well came out as its own net in LVS.** The tap's Metal1 ended below the TAIL strap's via, so it now runs up to the strap.
+- **pSD.b between the two tail rows.** The PCells' implants stopped 0.30 um apart, under the 0.31 um rule, so one pSD box covers the gap.
+- **NBL.a at the first VDDA tap.** A tap's own buried layer near a corner of the wide well left a sliver under 1 um beside the one that the deck generates, so the first tap sits 1.3 um inside the well.
+- **The tail headroom read device parameters.** `@n.xfollower.xmptail` does not exist once extraction renumbers the devices, which would void follower_loop and follower_stability with it. The headroom now comes from v(xfollower.tail) and the saturation voltage of a bench copy of one tail finger, which agrees with the old figure on the schematic to 1 uV.
+- **`--schematic` does not give the schematic baseline once a cell has its layout key.** It simulates the LVS netlist without the wire-load estimates, so baselines come from a checkout without the key.
+- **Magic leaves out the well junction of the input pair.** The kit's well diode model gives 30 to 45 fF from TAIL to VSS. Added by hand as a test, 45 fF moved charge_settled from 99.443% to 99.435% at slow, 85 C and the phase margin by 0.04 degrees, so the omission is accepted.
+
 ## PFD and test switches
 
 - **The reset NAND made the later edge slow.** With q_up on the top NMOS of the reset NAND, Miller coupling from its falling output delayed whichever edge arrived second by 2 to 6 ps. q is now buffered and the AND is built from two NOR halves with swapped inputs, which cut the pulse-width error at 2 ns of phase error from 6.6 ps to 1.1 ps.
