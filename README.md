@@ -48,16 +48,34 @@ The long runs of `make path-long` (runs/path_long.md, schematic, typical) cover 
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
+## Layout
+
+The core (prescaler, pump and follower) is drawn by one short KLayout Python script a cell in layout/, from the kit's PCells, with every wire placed by the script. `make layout` writes build/gds/CELL.gds. Each drawn cell has its own sign-off configuration (signoff/prescaler.toml, signoff/pump.toml, signoff/follower.toml) that checks DRC in the kit's deck, LVS against the cell's schematic (build/netlist/lvs/CELL.spice) and one row on the extracted cell alone. signoff/auric_pump.toml simulates the extracted netlists of all three cells (capacitance only) in every row, while the PFD, the test switches and the kit's standard cells stay schematic.
+
+| Cell | Size | Area | Matching and placement |
+|---|---|---|---|
+| prescaler | 28.76 x 7.64 um | 220 um2 | The five stages in ring order along one CK spine, ring inputs of 4.17 to 4.18 um, the modulus switch beside the header of stage 2, DIV5 and PO kept off n1 to n3 |
+| pump | 128.68 x 49.51 um | 6371 um2 | NMOS mirror (3.5/4 um units) and PMOS mirror (6/3 um units) each in one common-centroid row with dummies, the replica and the pumping devices interleaved, the sense pair ABBA in its own well, switches at the centre |
+| follower | 68.85 x 38.40 um | 2644 um2 | Input pair ABBA in its own well tied to TAIL with dummies, NMOS mirror ABBA with dummies, tail above the pair, the 2 pF MIM beside the output |
+
+![prescaler layout](doc/layout_prescaler.png)
+
+![pump layout](doc/layout_pump.png)
+
+![follower layout](doc/layout_follower.png)
+
+The pictures are made by `make layout-png` (tools/layout_png.py) from the GDS of `make layout`.
+
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with Verilator cosimulation, xschem, Verilator, the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`, which the project needs and does not contain. Two commands do all the set-up:
+You need the tools of this machine: ngspice 45 with Verilator cosimulation, xschem, Verilator, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`, which the project needs and does not contain. Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make path` | Builds the netlists and the counters, then runs the whole path at typical with N = 915 and prints division errors, the compare's charge error and the analog power |
 | `make test` | What CI runs: builds everything, runs the tests of the measurement scripts, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the CPU time of each bench |
 
-`make path-long` runs two whole compare cycles at N = 860 and N = 960 at typical (about an hour of CPU each) and writes its table to runs/path_long.md.
+`make layout` draws the three core cells into build/gds/, and `make layout-png` renews the pictures in doc/. `make path-long` runs two whole compare cycles at N = 860 and N = 960 at typical (about an hour of CPU each) and writes its table to runs/path_long.md.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and SIGNOFF FAIL or ERROR stops CI.
 
@@ -97,6 +115,9 @@ To measure the pump current on a tester, set TM_MEAS high, set TM_UP or TM_DN hi
 | spice/ | The macro (auric_pump.spice), its compare and charge path, and the loop filter |
 | rtl/ | The pulse-swallow counters and their cosimulation wrapper |
 | bench/ | ngspice testbenches, one for each figure, and their Python post scripts |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review table and design notes |
+| layout/ | KLayout scripts of the drawn cells: prescaler, pump, follower |
+| signoff/ | The sign-off configurations (the macro and the three drawn cells), the locked limits and the pending list |
+| tests/ | Tests of the measurement scripts, their inputs (tests/cases/) and the planted faults (tests/faults/) |
+| tools/ | Bench timing, the long-run table and the layout pictures |
+| doc/ | Design review table, design notes and layout pictures |
 | runs/ | Recorded results of the long runs |
