@@ -49,6 +49,12 @@ xpumping VDDA VDDD 0 REF_PUMPING FB_PUMPING IBIAS_PUMPING RESETN_PUMPING TM_UP_P
 vout CP_PUMPING 0 0.35
 vtest_pumping TEST_PUMPING 0 0.35
 
+* starting guess for both bias loops
+* With the pump and follower extracted, the DN operating point at slow, -40 C
+* found no solution from the default start. ngspice takes numbers only here.
+.nodeset v(xforced.vbp)=0.5 v(xpumping.vbp)=0.5 v(xforced.vbn)=0.39 v(xpumping.vbn)=0.39
++ v(xforced.xpump.y)=0.34 v(xpumping.xpump.y)=0.34
+
 * supply for the control section
 .csparam vdd={vdd}
 
