@@ -20,31 +20,49 @@ The prescaler is a ring of five dynamic inverters whose headers and footers the 
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/auric_pump.toml` on the schematics, since no block is drawn yet. Each result is the worst over the corners (and samples) that its row runs at.
+Figures from the CI run of `signoff run` on each configuration in signoff/. The prescaler, pump and follower are simulated from their extracted layouts (capacitance only), while the PFD, the test switches and the kit's standard cells are schematics. Each result is the worst over the corners (and samples) that its row runs at.
 
 | Row | Figure (bench) | Limit | Worst result | Where | Source |
 |---|---|---|---|---|---|
-| divide_860 | errors (path_860) | 0 | 0 | every corner | schematic |
-| divide_960 | errors (path_960) | 0 | 0 | every corner | schematic |
-| function_corners | charge_error_pct (path_960) | 15% | 8.2% | slow, 1.05 V, 85 C | schematic |
-| function_typical | charge_error_pct (path_915) | 15% | 6.7% | typical, 1.2 V, 27 C | schematic |
-| analog_power | analog_uw (path_915) | 300 uW | 143.5 uW | typical, 1.2 V, 27 C | schematic |
-| prescaler_mismatch | errors (prescaler_1g) | 0 | 0 | both slow corners, 30 samples each | schematic |
-| prescaler_startup | errors (prescaler_start) | 0 | 0 | every corner | schematic |
-| pump_mismatch | mismatch_pct (pump_dc) | 4% | -0.67% to 0.57% | slow -40 C and fast 85 C | schematic |
-| pump_mismatch_3sigma | mismatch_pct (pump_dc) | 6% | 3.16% | typical, mean plus 3 sigma of 30 samples | schematic |
-| net_charge | error_pct (pump_charge) | 15% | 5.4% | slow, 1.05 V, -40 C | schematic |
-| test_current | error_pct (test_mode) | 2% | 0.001% | fast, 1.32 V, 85 C | schematic |
-| follower_stability | phase_margin_deg (follower_loop) | 60 deg minimum | 82.8 deg | fast, 1.32 V, -40 C, 0.4 V | schematic |
-| pump_startup (project) | up_ua (pump_start) | 18 to 22 uA | 19.1 to 21.3 uA | slow -40 C and fast 85 C | schematic |
+| divide_860 | errors (path_860) | 0 | 0 | every corner | extracted core |
+| divide_960 | errors (path_960) | 0 | 0 | every corner | extracted core |
+| function_corners | charge_error_pct (path_960) | 15% | 4.46% | slow, 1.05 V, -40 C | extracted core |
+| function_typical | charge_error_pct (path_915) | 15% | 2.88% | typical, 1.2 V, 27 C | extracted core |
+| analog_power | analog_uw (path_915) | 300 uW | 139.8 uW | typical, 1.2 V, 27 C | extracted core |
+| prescaler_mismatch | errors (prescaler_1g) | 0 | 0 | both slow corners, 30 samples each | extracted prescaler |
+| prescaler_startup | errors (prescaler_start) | 0 | 0 | every corner | extracted prescaler |
+| pump_mismatch | mismatch_pct (pump_dc) | 4% | -0.67% to 0.57% | slow -40 C and fast 85 C | extracted pump and follower |
+| pump_mismatch_3sigma | mismatch_pct (pump_dc) | 6% | 2.45% | typical, mean plus 3 sigma of 30 samples | extracted pump and follower |
+| net_charge | error_pct (pump_charge) | 15% | 6.10% | fast, 1.32 V, 85 C | extracted core |
+| test_current | error_pct (test_mode) | 2% | 0.011% | fast, 1.32 V, 85 C | extracted core |
+| follower_stability | phase_margin_deg (follower_loop) | 60 deg minimum | 85.5 deg | fast, 1.32 V, -40 C, 0.4 V | extracted pump and follower |
+| prescaler_ripple (project) | ripple_margin_ps (prescaler_1g) | 0 ps minimum | 148.8 ps | slow, -40 C, 30 samples | extracted prescaler |
+| pump_startup (project) | up_ua (pump_start) | 18 to 22 uA | 19.24 to 21.37 uA | slow -40 C and fast 85 C | extracted pump and follower |
+| charge_settled (project) | settled_pct (charge_settled) | 98% minimum | 99.44% | slow, 1.05 V, 85 C | extracted core |
+| net_charge_mismatch (project) | error_pct (charge_mismatch) | 15% | 11.4% | typical, mean plus 3 sigma of 30 samples | extracted core |
+| bias_loop_stability (project) | phase_margin_deg (bias_loop) | 60 deg minimum | 84.0 deg | slow, 1.05 V, 85 C, 0.3 V | extracted pump and follower |
 | pfd_reset_delay (project) | reset_delay_ps (pfd_timing) | 250 to 1000 ps | 326 to 862 ps | fast -40 C and slow 85 C | schematic |
 | pfd_skew (project) | skew_ps (pfd_timing) | 10 ps | -0.26 ps | slow, 1.05 V, 85 C | schematic |
+| pfd_short_fb (project) | short_fb_left_frac (pfd_timing) | 0.1 | 3.8e-6 | fast, 1.32 V, 85 C | schematic |
+| prescaler_division (prescaler alone) | errors (prescaler_1g) | 0 | 0 | every corner | extracted prescaler |
+| pump_alone_mismatch (pump alone) | mismatch_pct (pump_alone) | 4% | 0.67% | slow, 1.05 V, -40 C | extracted pump |
+| follower_alone_stability (follower alone) | phase_margin_deg (follower_alone) | 60 deg minimum | 85.6 deg | fast, 1.32 V, -40 C, 0.4 V | extracted follower |
 | model_agreement | charge_error_pct (model) | 5% | not built | | model |
 | logic rows | counter_bench, counter_reset, counter_flow | | not built | | |
 
-The whole path divides with a DIV5 margin of at least 1.36 ns to the next decision half period (path_960, slow corners, counters' delay 1.5 ns). The pumping currents are 19.3 to 21.0 uA (UP) and 19.2 to 20.2 uA (DN) over the corners (pump_charge), so the architecture's 1% budget on the absolute current is not met yet. The charge rows hold with it.
+Some budgets of the design are printed by the testbenches and gated by no row:
 
-The long runs of `make path-long` (runs/path_long.md, schematic, typical) cover two whole compare cycles at N = 860 and N = 960 with the carrier at N times the reference. Both divide without error over 461 and 511 prescaler periods and three compares, with charge errors of 6.6% and 6.7% at about 2 ns of phase error.
+| Budget | Target | Result | Testbench |
+|---|---|---|---|
+| Absolute pump current at 0.35 V | within 1% of 20 uA | UP 19.26 to 20.53 uA, DN 19.38 to 20.47 uA (-3.7% at slow, -40 C to +2.7% at fast, 85 C), not met | pump_charge |
+| REF to FB skew under mismatch | 10 ps | sigma 4.8 ps, -9.2 to 11.8 ps, 2 of 30 samples over 10 ps, not met | charge_mismatch |
+| Divide-by-4 ripple | n(m+1) at 10% of VDD within 350 ps | 177 to 201 ps in 30 samples at each slow corner | prescaler_1g |
+| DIV5 margin to the next decision half period | 1 ns | 1.34 ns (path_960, slow, -40 C, counters' delay 1.5 ns), 2.84 ns (path_860, slow, -40 C, 1 ps) | path_960, path_860 |
+| Follower tail headroom at 0.4 V, 1.05 V, slow, -40 C | above zero | 33 mV idle | follower_loop |
+
+The charge rows hold with the absolute current error. Extraction widened the spread of the +-500 ps charge error under mismatch (sigma 2.6% against 1.4% on the first schematic), because a few samples carry about 1 fC of fixed charge per compare, which doc/notes.md describes.
+
+The long runs of `make path-long` (runs/path_long.md, extracted core, typical) cover two whole compare cycles at N = 860 and N = 960 with the carrier at N times the reference.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
