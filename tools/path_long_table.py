@@ -39,13 +39,17 @@ def netlist_sources(out):
     return extracted, schematic
 
 
+def spoken_list(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def sources_sentence(extracted, schematic):
     parts = []
     if extracted:
-        parts.append("extracted layouts of " + ", ".join(extracted))
+        parts.append("extracted layouts of " + spoken_list(extracted))
     if schematic:
-        parts.append("schematics of " + ", ".join(schematic))
-    return "The runs simulate the " + " and the ".join(parts) + "."
+        parts.append("schematics of " + spoken_list(schematic))
+    return "The runs simulate the " + ", and the ".join(parts) + "."
 
 
 def table(out):
