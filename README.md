@@ -20,7 +20,7 @@ The prescaler is a ring of five dynamic inverters whose headers and footers the 
 
 ## Results
 
-Figures from the CI run of `signoff run` on each configuration in signoff/. The prescaler, pump and follower are simulated from their extracted layouts (capacitance only), while the PFD, the test switches and the kit's standard cells are schematics. Each result is the worst over the corners (and samples) that its row runs at.
+Figures from the CI run of `signoff run` on each configuration in signoff/. The prescaler, pump and follower are simulated from their extracted layouts (capacitance only), and so are the kit's standard cells, from the kit's own layout. The PFD and the test switches are schematics. Each result is the worst over the corners (and samples) that its row runs at.
 
 | Row | Figure (bench) | Limit | Worst result | Where | Source |
 |---|---|---|---|---|---|
@@ -62,13 +62,13 @@ Some budgets of the design are printed by the testbenches and gated by no row:
 
 The charge rows hold with the absolute current error. Extraction widened the spread of the +-500 ps charge error under mismatch (sigma 2.6% against 1.4% on the first schematic), because a few samples carry about 1 fC of fixed charge per compare, which doc/notes.md describes.
 
-The long runs of `make path-long` (runs/path_long.md, extracted core, typical) cover two whole compare cycles at N = 860 and N = 960 with the carrier at N times the reference.
+The long runs of `make path-long` (runs/path_long.md, typical) cover two whole compare cycles at N = 860 and N = 960 with the carrier at N times the reference, on the extracted core with the PFD, the test switches and the kit's cells as schematics (they were run before the kit's cells were extracted). Both divide without error over 461 and 511 prescaler periods and three compares, with charge errors of 2.8% and 2.9% at about 2 ns of phase error.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
 ## Layout
 
-The core (prescaler, pump and follower) is drawn by one short KLayout Python script a cell in layout/, from the kit's PCells, with every wire placed by the script. `make layout` writes build/gds/CELL.gds. Each drawn cell has its own sign-off configuration (signoff/prescaler.toml, signoff/pump.toml, signoff/follower.toml) that checks DRC in the kit's deck, LVS against the cell's schematic (build/netlist/lvs/CELL.spice) and one row on the extracted cell alone. signoff/auric_pump.toml simulates the extracted netlists of all three cells (capacitance only) in every row, while the PFD, the test switches and the kit's standard cells stay schematic.
+The core (prescaler, pump and follower) is drawn by one short KLayout Python script a cell in layout/, from the kit's PCells, with every wire placed by the script. `make layout` writes build/gds/CELL.gds. Each drawn cell has its own sign-off configuration (signoff/prescaler.toml, signoff/pump.toml, signoff/follower.toml) that checks DRC in the kit's deck, LVS against the cell's schematic (build/netlist/lvs/CELL.spice) and one row on the extracted cell alone. signoff/auric_pump.toml simulates the extracted netlists of all three cells (capacitance only) in every row, with the kit's standard cells extracted from the kit's layout. The PFD and the test switches stay schematic.
 
 | Cell | Size | Area | Matching and placement |
 |---|---|---|---|
