@@ -26,20 +26,20 @@ Figures from the CI run of `signoff run` on each configuration in signoff/. The 
 |---|---|---|---|---|---|
 | divide_860 | errors (path_860) | 0 | 0 | every corner | extracted core |
 | divide_960 | errors (path_960) | 0 | 0 | every corner | extracted core |
-| function_corners | charge_error_pct (path_960) | 15% | 4.46% | slow, 1.05 V, -40 C | extracted core |
-| function_typical | charge_error_pct (path_915) | 15% | 2.88% | typical, 1.2 V, 27 C | extracted core |
-| analog_power | analog_uw (path_915) | 300 uW | 139.8 uW | typical, 1.2 V, 27 C | extracted core |
+| function_corners | charge_error_pct (path_960) | 15% | 4.45% | slow, 1.05 V, -40 C | extracted core |
+| function_typical | charge_error_pct (path_915) | 15% | 2.89% | typical, 1.2 V, 27 C | extracted core |
+| analog_power | analog_uw (path_915) | 300 uW | 139.7 uW | typical, 1.2 V, 27 C | extracted core |
 | prescaler_mismatch | errors (prescaler_1g) | 0 | 0 | both slow corners, 30 samples each | extracted prescaler |
 | prescaler_startup | errors (prescaler_start) | 0 | 0 | every corner | extracted prescaler |
 | pump_mismatch | mismatch_pct (pump_dc) | 4% | -0.67% to 0.57% | slow -40 C and fast 85 C | extracted pump and follower |
 | pump_mismatch_3sigma | mismatch_pct (pump_dc) | 6% | 2.45% | typical, mean plus 3 sigma of 30 samples | extracted pump and follower |
-| net_charge | error_pct (pump_charge) | 15% | 6.10% | fast, 1.32 V, 85 C | extracted core |
+| net_charge | error_pct (pump_charge) | 15% | 6.04% | fast, 1.32 V, 85 C | extracted core |
 | test_current | error_pct (test_mode) | 2% | 0.011% | fast, 1.32 V, 85 C | extracted core |
 | follower_stability | phase_margin_deg (follower_loop) | 60 deg minimum | 85.5 deg | fast, 1.32 V, -40 C, 0.4 V | extracted pump and follower |
 | prescaler_ripple (project) | ripple_margin_ps (prescaler_1g) | 0 ps minimum | 148.8 ps | slow, -40 C, 30 samples | extracted prescaler |
 | pump_startup (project) | up_ua (pump_start) | 18 to 22 uA | 19.24 to 21.37 uA | slow -40 C and fast 85 C | extracted pump and follower |
 | charge_settled (project) | settled_pct (charge_settled) | 98% minimum | 99.44% | slow, 1.05 V, 85 C | extracted core |
-| net_charge_mismatch (project) | error_pct (charge_mismatch) | 15% | 11.4% | typical, mean plus 3 sigma of 30 samples | extracted core |
+| net_charge_mismatch (project) | error_pct (charge_mismatch) | 15% | 10.3% | typical, mean plus 3 sigma of 30 samples | extracted core |
 | bias_loop_stability (project) | phase_margin_deg (bias_loop) | 60 deg minimum | 84.0 deg | slow, 1.05 V, 85 C, 0.3 V | extracted pump and follower |
 | pfd_reset_delay (project) | reset_delay_ps (pfd_timing) | 250 to 1000 ps | 326 to 862 ps | fast -40 C and slow 85 C | schematic |
 | pfd_skew (project) | skew_ps (pfd_timing) | 10 ps | -0.26 ps | slow, 1.05 V, 85 C | schematic |
@@ -55,12 +55,12 @@ Some budgets of the design are printed by the testbenches and gated by no row:
 | Budget | Target | Result | Testbench |
 |---|---|---|---|
 | Absolute pump current at 0.35 V | within 1% of 20 uA | UP 19.26 to 20.53 uA, DN 19.38 to 20.47 uA (-3.7% at slow, -40 C to +2.7% at fast, 85 C), not met | pump_charge |
-| REF to FB skew under mismatch | 10 ps | sigma 4.8 ps, -9.2 to 11.8 ps, 2 of 30 samples over 10 ps, not met | charge_mismatch |
+| REF to FB skew under mismatch | 10 ps | sigma 5.8 ps, -10.5 to 15.6 ps, 2 of 30 samples over 10 ps, not met | charge_mismatch |
 | Divide-by-4 ripple | n(m+1) at 10% of VDD within 350 ps | 177 to 201 ps in 30 samples at each slow corner | prescaler_1g |
-| DIV5 margin to the next decision half period | 1 ns | 1.34 ns (path_960, slow, -40 C, counters' delay 1.5 ns), 2.84 ns (path_860, slow, -40 C, 1 ps) | path_960, path_860 |
+| DIV5 margin to the next decision half period | 1 ns | 1.33 ns (path_960, slow, -40 C, counters' delay 1.5 ns), 2.83 ns (path_860, slow, -40 C, 1 ps) | path_960, path_860 |
 | Follower tail headroom at 0.4 V, 1.05 V, slow, -40 C | above zero | 33 mV idle | follower_loop |
 
-The charge rows hold with the absolute current error. Extraction widened the spread of the +-500 ps charge error under mismatch (sigma 2.6% against 1.4% on the first schematic), because a few samples carry about 1 fC of fixed charge per compare, which doc/notes.md describes.
+The charge rows hold with the absolute current error. Extraction widened the spread of the +-500 ps charge error under mismatch (sigma 2.1% against 1.4% on the first schematic), because a few samples carry up to about 1 fC of fixed charge per compare, which doc/notes.md describes.
 
 The long runs of `make path-long` (runs/path_long.md, typical) cover two whole compare cycles at N = 860 and N = 960 with the carrier at N times the reference, on the extracted core with the PFD, the test switches and the kit's cells as schematics (they were run before the kit's cells were extracted). Both divide without error over 461 and 511 prescaler periods and three compares, with charge errors of 2.8% and 2.9% at about 2 ns of phase error.
 

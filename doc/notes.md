@@ -46,7 +46,7 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **R1's size was missed when the script read the netlist.** xschem continues the rppd line with `+`, so the script joins continuation lines before it reads sizes.
 - **The interleaved mirrors spread SU and SD.** Extraction gives 32 and 30 fF on those nodes against the 5 fF estimates, which moves net_charge at typical from 2.3% to 3.0%.
 - **A run folder of `signoff sim` can't be rerun in plain ngspice,** because the PSP models come back undefined. Waveforms are read by adding `wrdata` to the deck for one `signoff sim` run.
-- **Charge under mismatch spread wider on the extracted core.** With the repaired pump and PFD and the drawn core, mean plus 3 sigma of the +-500 ps charge error is 11.4% (sigma 2.6%), against 6.7% on the first schematic, and 9.1% on the LVS netlists without wire loads. The two worst samples carry about -1.25 and +0.85 fC of fixed charge in both compares. In the worse one, DN's pulse at the PFD outputs is about 21 ps longer than UP's (0.4 fC), and the rest comes from the pump side, where SU and SD now carry 30 fF that swings with the switches' threshold mismatch. The row holds, and the cause of the remainder is not settled.
+- **Charge under mismatch spread wider on the extracted core.** With the repaired pump and PFD and the drawn core, mean plus 3 sigma of the +-500 ps charge error was 11.4% (sigma 2.6%), against 6.7% on the first schematic and 9.1% on the LVS netlists without wire loads. With the kit's cells extracted too, the draws change and it is 10.3% (sigma 2.1%). In the 11.4% run the two worst samples carry about -1.25 and +0.85 fC of fixed charge in both compares. In the worse one, DN's pulse at the PFD outputs is about 21 ps longer than UP's (0.4 fC), and the rest comes from the pump side, where SU and SD now carry 30 fF that swings with the switches' threshold mismatch. The row holds, and the cause of the remainder is not settled.
 - **test_mode found no operating point at slow, -40 C on the extracted core.** After `reset`, the DN case failed gmin and source stepping. `.nodeset` guesses for VBP, VBN and the replica node fix it, and they must be plain numbers, because a `{vdd-0.57}` expression there left the failure in place.
 - **The pump-alone testbench first held DUMP with a controlled source.** It now drives CP_OUT and DUMP from one bench source through two ammeters, so no ideal amplifier stands in for the follower.
 
