@@ -86,7 +86,8 @@ part is not built yet, the finding stays on the pending list.
      - Random sigma is budgeted at 1.0%: NMOS mirrors near W/L 7 with 60 um2
        or more, PMOS near W/L 15, and the reference leg at 20 uA.
      - pump_dc with 30 samples at typical (row pump_mismatch_3sigma), which
-       also prints the sink's headroom at 0.3 V
+       also prints the sink's drain voltage at 0.3 V (sink_drain_mv), since
+       the extracted pump has no device parameters to read the headroom from
    * - 7
      - The carrier drive power was under-budgeted
      - 40 fF at 1.2 V and 915 MHz takes 53 uW, not 25 uW.
