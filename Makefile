@@ -106,3 +106,13 @@ path-long: all
 	mkdir -p runs
 	$(PYTHON) tools/path_long_table.py build/path-long > runs/path_long.md
 	cat runs/path_long.md
+
+# each block's shortest testbench at crossings of the specification's ranges; the table is committed, failures too
+CROSSED_BENCHES := prescaler_1g pfd_timing pump_dc pump_start test_mode follower_loop bias_loop
+CROSSED_CORNERS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' runs/crossed_corners.toml | paste -sd,)
+
+.PHONY: crossed
+crossed: all layout
+	-signoff sim runs/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed -j $(JOBS)
+	$(PYTHON) tools/crossed_table.py build/crossed > runs/crossed_corners.md
+	cat runs/crossed_corners.md

@@ -44,6 +44,11 @@ meas ac dc_gain_db find loop_db at=1
 let unity_gain_mhz = ugf_hz/1e6
 let phase_margin_deg = 180 + phase_at_ugf
 print unity_gain_mhz phase_margin_deg
+
+* Write the loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat loop_db loop_deg
 .endc
 
 .end

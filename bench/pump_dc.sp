@@ -60,6 +60,11 @@ else
 end
 print mismatch_pct
 
+* Write the sweep for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata pump_dc_sweep.dat dc1.i_up i_dn mismatch
+
 * Sensed pin passed to MPSENSE, CP_OUT and TEST each from 0 to 0.4 V
 dc vcp 0 0.4 0.05 vtest 0 0.4 0.05
 let out_error = abs(v(xpump.sense) - v(cp_out))*1e3
