@@ -106,3 +106,8 @@ path-long: all
 	mkdir -p runs
 	$(PYTHON) tools/path_long_table.py build/path-long > runs/path_long.md
 	cat runs/path_long.md
+
+# counters through the kit's OpenROAD flow, with their slack at the slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) flow/counter_flow.py --cores 2

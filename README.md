@@ -93,7 +93,7 @@ You need the tools of this machine: ngspice 45 with Verilator cosimulation, xsch
 | `make path` | Builds the netlists and the counters, then runs the whole path at typical with N = 915 and prints division errors, the compare's charge error and the analog power |
 | `make test` | What CI runs: builds everything, runs the tests of the measurement scripts, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the CPU time of each bench |
 
-`make layout` draws the three core cells into build/gds/, and `make layout-png` renews the pictures in doc/. `make path-long` runs two whole compare cycles at N = 860 and N = 960 at typical (about an hour of CPU each) and writes its table to runs/path_long.md.
+`make flow` takes the counters through the kit's OpenROAD flow into build/flow/ (about 2 minutes on 2 cores) and prints their worst setup and hold slack over the slow and fast corners, the routing violations and the clock-to-DIV5 delay. `make layout` draws the three core cells into build/gds/, and `make layout-png` renews the pictures in doc/. `make path-long` runs two whole compare cycles at N = 860 and N = 960 at typical (about an hour of CPU each) and writes its table to runs/path_long.md.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and SIGNOFF FAIL or ERROR stops CI.
 
@@ -132,6 +132,7 @@ To measure the pump current on a tester, set TM_MEAS high, set TM_UP or TM_DN hi
 | xschem/ | Leaf cells: prescaler, pfd, test_switch, pump, follower |
 | spice/ | The macro (auric_pump.spice), its compare and charge path, and the loop filter |
 | rtl/ | The pulse-swallow counters and their cosimulation wrapper |
+| flow/ | The counters' design files for the kit's OpenROAD flow, their constraints and the flow script |
 | bench/ | ngspice testbenches, one for each figure, and their Python post scripts |
 | layout/ | KLayout scripts of the drawn cells: prescaler, pump, follower |
 | signoff/ | The sign-off configurations (the macro and the three drawn cells), the locked limits and the pending list |

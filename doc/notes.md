@@ -83,3 +83,12 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 - **vlnggen names its library after the first .v source.** With .sv sources it writes a hidden file named `.so`, which the Makefile renames to build/cosim/swallow_counters.so.
 - **Parameters are not vectors in .control.** A `meas` window written as `$&t_reset` finds nothing, so the path benches pass the window and the supply to the control section with `.csparam`.
+
+## Counter flow
+
+`make flow` (flow/counter_flow.py) takes rtl/swallow_counters.sv through the kit's stock OpenROAD flow in `$FLOW_HOME` with the design files in flow/, on a 120 um die with its core from 20 to 100 um. The work folder is build/flow, which the script empties first. Each of the kit's slow and fast Liberty corners is then timed in its own OpenROAD session on the routed layout (6_final.odb, 6_final.sdc and the extracted 6_final.spef), with propagated clocks and a derate of 0.95 early and 1.05 late. The script prints the worse slack of the two corners, the last count of detailed-route violations, the clock-to-DIV5 delay at the slow corner and the number of flip-flops after synthesis. It exits non-zero when a step fails or a figure is missing.
+
+The routed netlist is copied to build/flow/swallow_counters.v. It needs the kit's Verilog models, sg13g2_stdcell.v and sg13g2_udp.v in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog`.
+
+- **Icarus 13 stops on the kit's cell models.** It reports "sorry: ifnone with an edge-sensitive path is not supported" and writes no output, with or without `-gno-specify`. Deleting the specify blocks instead leaves every flip-flop output unknown, because the flip-flops take their clock, data and reset from the delayed signals that `$setuphold` and `$recrem` drive. A copy of sg13g2_stdcell.v without its `ifnone` lines compiles, and the routed counters then give the same 912 ns FB period as the RTL with a 4 ns clock and CH = 55.
+- **The first detailed-route pass leaves violations.** The first iteration ends with 34 (Metal2 spacing, shorts and rechecks), and the fourth with none. Only the last `Number of violations` line of 5_2_route.log counts.
