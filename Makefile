@@ -116,6 +116,7 @@ crossed: all layout
 	-signoff sim runs/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed -j $(JOBS)
 	$(PYTHON) tools/crossed_table.py build/crossed > runs/crossed_corners.md
 	cat runs/crossed_corners.md
+
 # counters through the kit's OpenROAD flow, with their slack at the slow and fast corners
 .PHONY: flow
 flow:
