@@ -23,10 +23,16 @@ module swallow_counters_cosim #(
 
     // Preset the counters as reset is released. The bench then sees the end of
     // a main count, the reload, the swallow phase and the handover within a
-    // few hundred carrier cycles instead of a whole compare period.
+    // few hundred carrier cycles instead of a whole compare period. Both
+    // synchronisers start settled, so the first PO edge after RESETN counts.
     always @(posedge resetn) begin
-        counters.main_left = 8'(START_LEFT);
-        counters.flush     = 2'd3;
+        counters.reset_sync = 2'b11;
+        counters.ch_meta    = ch;
+        counters.ch_sync    = ch;
+        counters.ch_last    = ch;
+        counters.word       = ch;
+        counters.main_left  = 8'(START_LEFT);
+        counters.flush      = 2'd3;
     end
 
 endmodule
