@@ -106,3 +106,26 @@ path-long: all
 	mkdir -p runs
 	$(PYTHON) tools/path_long_table.py build/path-long > runs/path_long.md
 	cat runs/path_long.md
+
+# counters in Icarus: the self-checking testbench and the reset test on the RTL
+.PHONY: counter counter-gates
+counter:
+	$(PYTHON) bench/counter/run.py counter_bench
+	$(PYTHON) bench/counter/run.py counter_reset
+
+# the same testbenches on a gate-level netlist mapped to the kit's typical Liberty
+LIBERTY_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+GATES := build/counter/swallow_counters_gates.v
+
+counter-gates: $(GATES)
+	$(PYTHON) bench/counter/run.py counter_bench --netlist $(GATES) --work build/counter/gates_bench
+	$(PYTHON) bench/counter/run.py counter_reset --netlist $(GATES) --work build/counter/gates_reset
+
+# abc hangs when TMPDIR is long, so it gets /tmp
+$(GATES): rtl/swallow_counters.sv
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/counter/gates.log -p "read_slang $<; synth -top swallow_counters -flatten; \
+	    dfflibmap -liberty $(LIBERTY_TYP); abc -liberty $(LIBERTY_TYP); opt_clean -purge; \
+	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
+	    stat -liberty $(LIBERTY_TYP); write_verilog -noattr -noexpr $@"
+	@test -s $@

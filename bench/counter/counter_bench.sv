@@ -352,6 +352,26 @@ module counter_bench;
     int main_periods;
     int lead;
 
+    // Counters that stop must fail the bench, not hang it
+    task automatic wait_for_reload;
+        fork : waiting
+            begin
+                @(posedge fb);
+                disable waiting;
+            end
+            begin
+                #2000;
+                fail("no reload within 2 us");
+                disable waiting;
+            end
+        join
+    endtask
+
+    initial begin
+        #1500000;
+        $fatal(1, "counter_bench: the run passed 1.5 ms");
+    end
+
     task automatic pulse_reset(input real low_ns);
         resetn = 1'b0;
         #(low_ns);
@@ -388,7 +408,7 @@ module counter_bench;
         // Changes at the reload edge and up to four edges before it
         for (int round = 0; round < 2; round++) begin
             for (lead = 0; lead <= 4; lead++) begin
-                @(posedge fb);
+                wait_for_reload();
                 main_periods = (carrier_modulus - swallow_of(carrier_modulus)) / 4;
                 repeat (main_periods - lead) @(posedge po_clk);
                 set_channel((round == 0) ? 7 * lead + 3 : 100 - 9 * lead);
@@ -410,7 +430,7 @@ module counter_bench;
         for (int index = 0; index < 6; index++) begin
             #(random_between(100000, 900000) * 1e-3);
             if (index == 1) begin
-                @(posedge fb);
+                wait_for_reload();
             end
             if (index == 2) begin
                 resetn = 1'b0;

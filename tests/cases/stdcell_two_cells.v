@@ -1,0 +1,31 @@
+// two cells in the kit's layout, for the functional-copy test
+`timescale 1ns/10ps
+`celldefine
+module sg13g2_inv_1 (Y, A);
+	output Y;
+	input A;
+	not (Y, A);
+	specify
+		ifnone
+			(posedge A => (Y : A)) = (0.0,0.0);
+	endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+module sg13g2_dfrbpq_1 (Q, CLK, D, RESET_B);
+	output Q;
+	input CLK, D, RESET_B;
+	reg notifier;
+	wire delayed_D, delayed_RESET_B, delayed_CLK;
+	wire int_fwire_r;
+	not (int_fwire_r, delayed_RESET_B);
+	ihp_dff_r (Q, notifier, delayed_CLK, delayed_D, int_fwire_r, 1'b0);
+	specify
+		(posedge CLK => (Q : D)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier,,, delayed_RESET_B, delayed_CLK);
+	endspecify
+endmodule
+`endcelldefine
