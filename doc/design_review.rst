@@ -207,9 +207,12 @@ schematic.
      - By reading: a word that changes near a reload edge can load S from one
        word and M from another for one compare.
      - minor
-     - Not fixed yet. It belongs to the counters' logic, which is not
-       complete.
-     - Pending: the counters' self-checking bench (row logic_bench)
+     - CH passes a two-stage synchroniser on PO, and the reload loads S and
+       M from one registered word. A synchronised word is taken only once it
+       has held for two PO edges, so a change caught bit by bit is never
+       loaded as a mix of old and new bits.
+     - counter_bench, with channel changes at random moments and at the
+       reload edge and up to four edges before it (row logic_bench)
    * - W7
      - No row held the charge under mismatch
      - At typical, 4 of 30 samples give more than 10 ps of REF to FB skew
