@@ -48,7 +48,9 @@ Figures from the CI run of `signoff run` on each configuration in signoff/. The 
 | pump_alone_mismatch (pump alone) | mismatch_pct (pump_alone) | 4% | 0.67% | slow, 1.05 V, -40 C | extracted pump |
 | follower_alone_stability (follower alone) | phase_margin_deg (follower_alone) | 60 deg minimum | 85.6 deg | fast, 1.32 V, -40 C, 0.4 V | extracted follower |
 | model_agreement | charge_error_pct (model) | 5% | not built | | model |
-| logic rows | counter_bench, counter_reset, counter_flow | | not built | | |
+| logic_bench | failures (counter_bench) | 0 | 0, from `signoff sim` and not yet from a CI run | typical only | RTL |
+| logic_reset | unknown_outputs (counter_reset) | 0 | 0, from `signoff sim` and not yet from a CI run | typical only | RTL |
+| logic flow rows | counter_flow | | not built | | |
 
 Some budgets of the design are printed by the testbenches and gated by no row:
 
@@ -65,6 +67,31 @@ The charge rows hold with the absolute current error. Extraction widened the spr
 The long runs of `make path-long` (runs/path_long.md, typical) cover two whole compare cycles at N = 860 and N = 960 with the carrier at N times the reference, on the extracted core with the PFD, the test switches and the kit's cells as schematics (they were run before the kit's cells were extracted). Both divide without error over 461 and 511 prescaler periods and three compares, with charge errors of 2.8% and 2.9% at about 2 ns of phase error.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
+
+## Counters
+
+The pulse-swallow counters (rtl/swallow_counters.sv) run on the buffered prescaler output PO. At each reload they load the swallow count S and the main count M from one channel word, hold DIV5 high for the first S prescaler periods and low for the rest of the M periods, and raise FB for the first period of each compare, so that N = 4M + S with S = ((N - 1) mod 4) + 1.
+
+CH is asynchronous to PO. It passes a two-stage synchroniser, and a synchronised word is taken at the reload only once it has held for two PO edges, so a new word acts on the first reload at least three PO edges after it changes. RESETN clears the counters at once and is released in step with PO through two flip-flops. DIV5 then stays low for three more PO edges (at least 12 carrier cycles) while the ring flushes in divide-by-4.
+
+| Register | Bits | Use |
+|---|---|---|
+| reset_sync | 2 | Reset synchroniser |
+| ch_meta, ch_sync, ch_last | 7 each | Channel synchroniser, and the word one edge earlier |
+| word | 7 | Channel word of the current compare |
+| main_left | 8 | Prescaler periods left in the compare |
+| swallow_left | 3 | Divide-by-5 periods left |
+| flush | 2 | Ring flush after reset |
+| div5, fb | 1 each | Outputs |
+
+Two Icarus testbenches in bench/counter/ check the logic, and each is a command bench with a row at typical:
+
+| Testbench | What it does | Figure |
+|---|---|---|
+| counter_bench | Runs the counters with a behavioural divide-by-4/5 prescaler and the real-number compare model, with the carrier at N times the 1 MHz reference. It covers every N from 860 to 960, words above 100, channel changes at the reload edge, up to four edges before it and at random moments, and RESETN asserted in mid-count. Each compare is checked for its modulus, its S leading divide-by-5 periods and its FB pulse, DIV5 must never change inside the prescaler's decision half period (with 1.5 ns from PO to DIV5), DIV5 must stay low for at least 8 carrier cycles after reset, and once the count has settled the model's charge per compare must not move by more than 2 fC | failures |
+| counter_reset | Starts with every register unknown, asserts RESETN with the clock stopped, clocks the counters in reset and releases it between edges | unknown_outputs |
+
+`make counter` runs both on the RTL. `make counter-gates` maps the counters to the kit's cells with yosys at the typical Liberty and runs both on that netlist. To run them on another gate-level netlist of swallow_counters, use `python3 bench/counter/run.py counter_bench --netlist FILE`.
 
 ## Layout
 
@@ -132,7 +159,7 @@ To measure the pump current on a tester, set TM_MEAS high, set TM_UP or TM_DN hi
 | xschem/ | Leaf cells: prescaler, pfd, test_switch, pump, follower |
 | spice/ | The macro (auric_pump.spice), its compare and charge path, and the loop filter |
 | rtl/ | The pulse-swallow counters and their cosimulation wrapper |
-| bench/ | ngspice testbenches, one for each figure, and their Python post scripts |
+| bench/ | ngspice testbenches, one for each figure, and their Python post scripts. bench/counter/ holds the counters' Icarus testbenches and their runner |
 | layout/ | KLayout scripts of the drawn cells: prescaler, pump, follower |
 | signoff/ | The sign-off configurations (the macro and the three drawn cells), the locked limits and the pending list |
 | tests/ | Tests of the measurement scripts, their inputs (tests/cases/) and the planted faults (tests/faults/) |
