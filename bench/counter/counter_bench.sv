@@ -312,9 +312,14 @@ module counter_bench;
         cycles_since_release++;
     end
 
+    int shortest_flush = 1000000;
+
     always @(posedge div5) begin
         if (first_div5_due && resetn === 1'b1) begin
             first_div5_due = 1'b0;
+            if (cycles_since_release < shortest_flush) begin
+                shortest_flush = cycles_since_release;
+            end
             if (checking && cycles_since_release < 8) begin
                 fail($sformatf("DIV5 rose %0d carrier cycles after reset", cycles_since_release));
             end
@@ -446,7 +451,8 @@ module counter_bench;
             end
             #6000;
         end
-        $display("counter_bench: resets done, %0d compares, %0d failures", compares, failures);
+        $display("counter_bench: resets done, %0d compares, %0d failures, DIV5 low for at least %0d carrier cycles after each release",
+                 compares, failures, shortest_flush);
 
         // The checks must have run
         if (compares < 500) begin
