@@ -47,7 +47,7 @@ class ReadFigure(unittest.TestCase):
 
 class Functional(unittest.TestCase):
     def test_two_cells(self):
-        print("functional: specify blocks out, delayed pins driven")
+        print("functional: specify blocks out, delayed pins driven, flip-flop output delayed")
         text, modules = stdcell_functional.functional((CASES / "stdcell_two_cells.v").read_text())
         self.assertEqual(modules, 2)
         self.assertNotIn("specify", text)
@@ -56,8 +56,10 @@ class Functional(unittest.TestCase):
         flop = text[text.index("module sg13g2_dfrbpq_1"):]
         for pin in ("D", "RESET_B", "CLK"):
             self.assertEqual(flop.count(f"assign delayed_{pin} = {pin};"), 1)
+        self.assertEqual(flop.count("buf #0.01 (Q, int_fwire_IQ);"), 1)
         inverter = text[:text.index("module sg13g2_dfrbpq_1")]
         self.assertNotIn("assign", inverter)
+        self.assertNotIn("#", inverter)
         self.assertIn("not (Y, A);", inverter)
 
     def test_open_specify_fails(self):

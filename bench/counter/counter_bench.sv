@@ -288,7 +288,7 @@ module counter_bench;
         end
     end
 
-    // Reset: outputs low at once, then DIV5 low for at least 8 carrier cycles
+    // Reset: outputs low within 1 ns, then DIV5 low for at least 8 carrier cycles
     int cycles_since_release = 0;
     logic first_div5_due = 1'b0;
 
@@ -296,9 +296,9 @@ module counter_bench;
         compare_open = 1'b0;
         previous_modulus = 860;
         settled = 0;
-        #0.01;
+        #1;
         if (checking && (div5 !== 1'b0 || fb !== 1'b0)) begin
-            fail("DIV5 or FB still high 10 ps after RESETN fell");
+            fail("DIV5 or FB still high 1 ns after RESETN fell");
         end
     end
 

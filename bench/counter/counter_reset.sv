@@ -27,7 +27,7 @@ module counter_reset;
         .fb     (fb)
     );
 
-    // Note every unknown level from 10 ps after reset on
+    // Note every unknown level from 1 ns after reset on
     task automatic look(input string moment);
         if (watching) begin
             if (div5 !== 1'b0 && div5 !== 1'b1 && !div5_unknown) begin
@@ -58,8 +58,8 @@ module counter_reset;
 
         // Assert RESETN between clock edges with the clock stopped
         #1.3 resetn = 1'b0;
-        #0.01 watching = 1'b1;
-        look("10 ps after RESETN fell");
+        #1 watching = 1'b1;
+        look("1 ns after RESETN fell");
         #10;
         $display("counter_reset: reset asserted without a clock, DIV5 = %b, FB = %b", div5, fb);
 

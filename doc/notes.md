@@ -85,7 +85,7 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **Parameters are not vectors in .control.** A `meas` window written as `$&t_reset` finds nothing, so the path benches pass the window and the supply to the control section with `.csparam`.
 - **A bit-wise synchroniser can pass a mixed channel word.** Each bit of CH resolves on its own when the word changes close to a PO edge, so for one edge the synchronised word can be neither the old nor the new one. The counters take a synchronised word at the reload only when it equals the word one edge earlier, and keep the current word otherwise. A new word therefore reaches the first reload at least three PO edges after it changed, which counter_bench expects exactly.
 - **The path testbenches' preset had to cover the new registers.** With the reset synchroniser the counters start two PO edges after RESETN rises, which would move the reload that path_check expects. The cosimulation wrapper presets the synchronisers as released and settled along with the main count, and path_860 at typical still gives 0 errors and 3.14 ns of DIV5 margin.
-- **Icarus stops on the kit's cell models.** sg13g2_stdcell.v has `ifnone` edge paths in its specify blocks, which Icarus rejects, and without the timing checks the flip-flops' `delayed_` pins are left floating. The runner writes a functional copy without specify blocks, in which each `delayed_PIN` is driven from PIN, and simulates gate-level netlists with it at zero delay.
+- **Icarus stops on the kit's cell models.** sg13g2_stdcell.v has `ifnone` edge paths in its specify blocks, which Icarus rejects, and without the timing checks the flip-flops' `delayed_` pins are left floating. The runner writes a functional copy without specify blocks, in which each `delayed_PIN` is driven from PIN, and simulates gate-level netlists with it. The copy gives every flip-flop 10 ps from clock to Q and nothing else, because with zero-delay clock buffers a flip-flop behind more buffers would see its data change in the same time step as its clock.
 - **counter_bench hung when the counters stopped.** The stimulus waited for an FB edge without a limit. It now waits at most 2 us and counts a failure, and the whole run stops with an error after 1.5 ms of simulated time.
-- **The RTL hides unknown registers before reset.** In RTL, an unknown `if` condition takes the `else` branch, so DIV5 and FB read 0 before RESETN is ever asserted, while the mapped netlist shows X there. The reset test counts unknown outputs only from 10 ps after RESETN falls, and `make counter-gates` runs it on a netlist too, where it also gives 0.
+- **The RTL hides unknown registers before reset.** In RTL, an unknown `if` condition takes the `else` branch, so DIV5 and FB read 0 before RESETN is ever asserted, while the mapped netlist shows X there. The reset test counts unknown outputs only from 1 ns after RESETN falls, and `make counter-gates` runs it on a netlist too, where it also gives 0.
 - **The model check engages late in each segment.** The charge per compare is compared only once three compares in a row have the carrier's modulus and three PFD pulses have followed, so a 7 us segment gives about three checks. The testbench requires at least 200 of them, and the clean run gives 289.
