@@ -103,6 +103,13 @@ class Runner(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertGreater(run.read_figure(result.stdout, "failures"), 100)
 
+    def test_late_div5_fails_the_bench(self):
+        print("runner: DIV5 3 ns after the counters' clock lands in the decision half period")
+        result = runner("counter_bench", "--div5-delay", "3.0")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertGreater(run.read_figure(result.stdout, "failures"), 0)
+        self.assertIn("DIV5 changed inside a decision half period", result.stdout)
+
 
 if __name__ == "__main__":
     unittest.main()

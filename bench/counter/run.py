@@ -65,8 +65,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--netlist", type=Path, help="gate-level netlist of swallow_counters in place of the RTL")
+    parser.add_argument("--div5-delay", type=float, help="ns from the counters' clock to DIV5 at the prescaler (counter_bench)")
     parser.add_argument("--work", type=Path, help="folder for the build and the log")
     args = parser.parse_args(argv)
+    if args.div5_delay is not None and args.bench != "counter_bench":
+        parser.error("--div5-delay applies to counter_bench only")
 
     bench = BENCHES[args.bench]
     work = args.work or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/counter" / args.bench)
@@ -84,7 +87,8 @@ def main(argv=None):
     # Compile and run, failing on either tool
     program = work / f"{args.bench}.vvp"
     with open(work / f"{args.bench}.log", "w") as log:
-        compiled = run(["iverilog", "-g2012", "-s", args.bench, "-o", program] + sources, log)
+        options = [] if args.div5_delay is None else ["-P", f"{args.bench}.DIV5_DELAY_NS={args.div5_delay}"]
+        compiled = run(["iverilog", "-g2012", "-s", args.bench, "-o", program] + options + sources, log)
         if compiled.returncode != 0:
             raise RuntimeError(f"iverilog exited with {compiled.returncode}")
         simulated = run(["vvp", "-n", program], log)
