@@ -9,7 +9,6 @@ module counter_bench;
     parameter int SEED = 915;
 
     localparam real CK_HIGH = 0.45;
-    localparam real PUMP_CURRENT = 20e-6;
     localparam real CHARGE_TOLERANCE = 2e-15;
     localparam int EDGES = 400000;
     localparam int CHANGES = 4096;
@@ -422,6 +421,19 @@ module counter_bench;
         end
         $display("counter_bench: changes at and before reload edges done, %0d compares, %0d failures",
                  compares, failures);
+
+        // Bursts of three changes one edge apart, close before a reload
+        for (int round = 0; round < 9; round++) begin
+            wait_for_reload();
+            main_periods = (carrier_modulus - swallow_of(carrier_modulus)) / 4;
+            repeat (main_periods - 6 + round % 5) @(posedge po_clk);
+            for (int step = 0; step < 3; step++) begin
+                #1.3 set_channel(random_between(0, 127));
+                @(posedge po_clk);
+            end
+            #(5000 + random_between(0, 999999) * 1e-3);
+        end
+        $display("counter_bench: bursts of changes done, %0d compares, %0d failures", compares, failures);
 
         // Changes at random moments, some closer together than a compare
         for (int index = 0; index < 60; index++) begin
