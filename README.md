@@ -88,7 +88,7 @@ Two Icarus testbenches in bench/counter/ check the logic, and each is a command 
 
 | Testbench | What it does | Figure |
 |---|---|---|
-| counter_bench | Runs the counters with a behavioural divide-by-4/5 prescaler and the real-number compare model, with the carrier at N times the 1 MHz reference. It covers every N from 860 to 960, words above 100, channel changes at the reload edge, up to four edges before it and at random moments, and RESETN asserted in mid-count. Each compare is checked for its modulus, its S leading divide-by-5 periods and its FB pulse, DIV5 must never change inside the prescaler's decision half period (with 1.5 ns from PO to DIV5), DIV5 must stay low for at least 8 carrier cycles after reset, and once the count has settled the model's charge per compare must not move by more than 2 fC | failures |
+| counter_bench | Runs the counters with a behavioural divide-by-4/5 prescaler and the real-number compare model, with the carrier at N times the 1 MHz reference. It covers every N from 860 to 960, words above 100, channel changes at the reload edge, up to four edges before it, in bursts one edge apart and at random moments, and RESETN asserted in mid-count. Each compare is checked for its modulus, its S leading divide-by-5 periods and its FB pulse, DIV5 must never change inside the prescaler's decision half period (with 1.5 ns from PO to DIV5), DIV5 must stay low for at least 8 carrier cycles after reset, and once the count has settled the model's charge per compare must not move by more than 2 fC | failures |
 | counter_reset | Starts with every register unknown, asserts RESETN with the clock stopped, clocks the counters in reset and releases it between edges | unknown_outputs |
 
 `make counter` runs both on the RTL. `make counter-gates` maps the counters to the kit's cells with yosys at the typical Liberty and runs both on that netlist. To run them on another gate-level netlist of swallow_counters, use `python3 bench/counter/run.py counter_bench --netlist FILE`, and to change the delay from the counters' clock to DIV5 (1.5 ns by default), add `--div5-delay NS`.
