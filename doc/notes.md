@@ -89,3 +89,4 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **counter_bench hung when the counters stopped.** The stimulus waited for an FB edge without a limit. It now waits at most 2 us and counts a failure, and the whole run stops with an error after 1.5 ms of simulated time.
 - **The RTL hides unknown registers before reset.** In RTL, an unknown `if` condition takes the `else` branch, so DIV5 and FB read 0 before RESETN is ever asserted, while the mapped netlist shows X there. The reset test counts unknown outputs only from 1 ns after RESETN falls, and `make counter-gates` runs it on a netlist too, where it also gives 0.
 - **The model check engages late in each segment.** The charge per compare is compared only once three compares in a row have the carrier's modulus and three PFD pulses have followed, so a 7 us segment gives about three checks. The testbench requires at least 200 of them, and the clean run gives 289.
+- **The planted fault is shown by hand.** `signoff run --only faults` first simulates the clean configuration, every row at every corner, so it was stopped after a minute. The fault was checked instead by applying tests/faults/swallow_count_mod4.patch to a copy of the project and running counter_bench there, which gave 683 failures against 0 on the clean copy.
