@@ -83,6 +83,13 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 - **vlnggen names its library after the first .v source.** With .sv sources it writes a hidden file named `.so`, which the Makefile renames to build/cosim/swallow_counters.so.
 - **Parameters are not vectors in .control.** A `meas` window written as `$&t_reset` finds nothing, so the path benches pass the window and the supply to the control section with `.csparam`.
+- **A bit-wise synchroniser can pass a mixed channel word.** Each bit of CH resolves on its own when the word changes close to a PO edge, so for one edge the synchronised word can be neither the old nor the new one. The counters take a synchronised word at the reload only when it equals the word one edge earlier, and keep the current word otherwise. A new word therefore reaches the first reload at least three PO edges after it changed, which counter_bench expects exactly.
+- **The path testbenches' preset had to cover the new registers.** With the reset synchroniser the counters start two PO edges after RESETN rises, which would move the reload that path_check expects. The cosimulation wrapper presets the synchronisers as released and settled along with the main count, and path_860 at typical still gives 0 errors and 3.14 ns of DIV5 margin.
+- **Icarus stops on the kit's cell models.** sg13g2_stdcell.v has `ifnone` edge paths in its specify blocks, which Icarus rejects, and without the timing checks the flip-flops' `delayed_` pins are left floating. The runner writes a functional copy without specify blocks, in which each `delayed_PIN` is driven from PIN, and simulates gate-level netlists with it. The copy gives every flip-flop 10 ps from clock to Q and nothing else, because with zero-delay clock buffers a flip-flop behind more buffers would see its data change in the same time step as its clock.
+- **counter_bench hung when the counters stopped.** The stimulus waited for an FB edge without a limit. It now waits at most 2 us and counts a failure, and the whole run stops with an error after 1.5 ms of simulated time.
+- **The RTL hides unknown registers before reset.** In RTL, an unknown `if` condition takes the `else` branch, so DIV5 and FB read 0 before RESETN is ever asserted, while the mapped netlist shows X there. The reset test counts unknown outputs only from 1 ns after RESETN falls, and `make counter-gates` runs it on a netlist too, where it also gives 0.
+- **The model check engages late in each segment.** The charge per compare is compared only once three compares in a row have the carrier's modulus and three PFD pulses have followed, so a 7 us segment gives about three checks. The testbench requires at least 200 of them, and the clean run gives 289.
+- **The planted fault is shown by hand.** `signoff run --only faults` first simulates the clean configuration, every row at every corner, so it was stopped after a minute. The fault was checked instead by applying tests/faults/swallow_count_mod4.patch to a copy of the project and running counter_bench there, which gave 683 failures against 0 on the clean copy.
 
 ## Counter flow
 
@@ -90,5 +97,4 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 The routed netlist is copied to build/flow/swallow_counters.v. It needs the kit's Verilog models, sg13g2_stdcell.v and sg13g2_udp.v in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog`.
 
-- **Icarus 13 stops on the kit's cell models.** It reports "sorry: ifnone with an edge-sensitive path is not supported" and writes no output, with or without `-gno-specify`. Deleting the specify blocks instead leaves every flip-flop output unknown, because the flip-flops take their clock, data and reset from the delayed signals that `$setuphold` and `$recrem` drive. A copy of sg13g2_stdcell.v without its `ifnone` lines compiles, and the routed counters then give the same 912 ns FB period as the RTL with a 4 ns clock and CH = 55.
 - **The first detailed-route pass leaves violations.** The first iteration ends with 34 (Metal2 spacing, shorts and rechecks), and the fourth with none. Only the last `Number of violations` line of 5_2_route.log counts.
