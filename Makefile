@@ -144,3 +144,26 @@ $(GATES): rtl/swallow_counters.sv
 	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
 	    stat -liberty $(LIBERTY_TYP); write_verilog -noattr -noexpr $@"
 	@test -s $@
+
+# datasheet: curves from fresh runs, and the results table from the values of a whole signoff run
+VENV := build/venv
+VALUES ?= build/signoff/auric_pump/spec/values.csv
+RUN ?= the last signoff run in build/signoff/auric_pump
+DATASHEET_OUT := build/datasheet
+TYPICAL := typ_1p20V_27C
+ALL_CORNERS := typ_1p20V_27C,slow_1p05V_m40C,slow_1p05V_85C,fast_1p32V_m40C,fast_1p32V_85C
+
+.PHONY: datasheet
+datasheet: all layout $(VENV)/ok
+	signoff sim signoff/auric_pump.toml prescaler_1g --corner slow_1p05V_m40C --samples 0 --out $(DATASHEET_OUT)/prescaler
+	signoff sim signoff/auric_pump.toml pump_dc --corner $(ALL_CORNERS) --samples 0 --out $(DATASHEET_OUT)/pump -j $(JOBS)
+	signoff sim signoff/auric_pump.toml follower_loop bias_loop pump_noise model --corner $(TYPICAL) --out $(DATASHEET_OUT)/typical -j $(JOBS)
+	$(VENV)/bin/python tools/datasheet_plots.py $(DATASHEET_OUT) doc
+	$(PYTHON) tools/datasheet.py $(VALUES) --run "$(RUN)" > doc/datasheet.md.new
+	mv doc/datasheet.md.new doc/datasheet.md
+
+# matplotlib for the curves, in a virtual environment of its own
+$(VENV)/ok:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib
+	touch $@

@@ -145,6 +145,18 @@ def time_corner(flow_home, results, corner, folder):
     return parse_figures(text, ("setup_slack_ns", "hold_slack_ns", "clk_to_div5_ns"))
 
 
+def gate_failures(work):
+    """Failures of counter_bench on the routed netlist, as its runner prints them."""
+    command = [sys.executable, str(ROOT / "bench" / "counter" / "run.py"), "counter_bench",
+               "--netlist", str(work / NETLIST), "--work", str(work / "gates_bench")]
+    print("flow: " + " ".join(command), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        print(result.stdout[-2000:] + result.stderr[-2000:], file=sys.stderr)
+        raise FlowError(f"counter_bench on the routed netlist stopped with exit code {result.returncode}")
+    return int(parse_figures(result.stdout, ("failures",))["failures"])
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow",
@@ -190,12 +202,16 @@ def main(argv):
     violations = parse_violations(read_report(logs / "5_2_route.log"))
     flip_flops = parse_flip_flops(read_report(reports / "synth_stat.txt"))
 
+    # Run the routed netlist through the counters' testbench once
+    gates = gate_failures(work)
+
     print(f"flow: worst setup at the {setup_corner} corner, worst hold at the {hold_corner} corner")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
     print(f"clk_to_div5_ns = {figures['slow']['clk_to_div5_ns']:.4f}")
     print(f"flip_flops = {flip_flops}")
+    print(f"gate_failures = {gates}")
     return 0
 
 

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Datasheet curves, from the runs that make datasheet leaves under build/datasheet."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import read_wrdata  # noqa: E402
+
+CORNERS = ["typ_1p20V_27C", "slow_1p05V_m40C", "slow_1p05V_85C", "fast_1p32V_m40C", "fast_1p32V_85C"]
+TYPICAL = "typ_1p20V_27C"
+SIZE = (7.0, 4.2)
+DPI = 90
+
+
+def run_folder(out, group, bench, run):
+    folder = Path(out) / group / "spec" / bench / run
+    if not folder.is_dir():
+        raise FileNotFoundError(f"no run {folder}")
+    return folder
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"datasheet_plots: wrote {path}", flush=True)
+
+
+def prescaler(out, doc):
+    data = read_wrdata(run_folder(out, "prescaler", "prescaler_1g", "slow_1p05V_m40C") / "count_1g.dat",
+                       ["ck", "po", "nprev", "nnext"])
+    time_ns = [value * 1e9 for value in data["time"]]
+    figure, axes = plt.subplots(2, 1, figsize=(7.0, 5.0), sharey=True)
+    # one window in divide-by-5 and one in divide-by-4, from the bench's plan
+    for axis, (start, stop, title) in zip(axes, [(12.0, 24.0, "divide-by-5"), (42.0, 54.0, "divide-by-4")]):
+        keep = [index for index, value in enumerate(time_ns) if start <= value <= stop]
+        for name, label, offset in [("ck", "CK", 3.6), ("nprev", "n1", 2.4), ("nnext", "n3", 1.2), ("po", "PO buffered", 0.0)]:
+            axis.plot([time_ns[index] for index in keep], [data[name][index] + offset for index in keep], label=label, linewidth=1)
+        axis.set_title(f"{title}, 1000 MHz, slow, 1.05 V, -40 C", fontsize=9)
+        axis.set_yticks([])
+        axis.set_xlabel("time (ns)")
+    axes[0].legend(fontsize=7, loc="upper right", ncol=4)
+    save(figure, Path(doc) / "datasheet_prescaler.png")
+
+
+def pump_current(out, doc):
+    figure, (currents, mismatch) = plt.subplots(1, 2, figsize=SIZE)
+    for corner in CORNERS:
+        data = read_wrdata(run_folder(out, "pump", "pump_dc", corner) / "pump_dc_sweep.dat", ["dc1.i_up", "i_dn", "mismatch"])
+        volts = data["v-sweep"]
+        line, = currents.plot(volts, data["dc1.i_up"], label=f"{corner} UP")
+        currents.plot(volts, data["i_dn"], linestyle="--", color=line.get_color())
+        mismatch.plot(volts, data["mismatch"], color=line.get_color(), label=corner)
+    currents.set_xlabel("CP_OUT (V)")
+    currents.set_ylabel("current (uA), UP solid, DN dashed")
+    mismatch.set_xlabel("CP_OUT (V)")
+    mismatch.set_ylabel("UP/DN mismatch (%)")
+    mismatch.axhline(4, color="grey", linewidth=0.8)
+    mismatch.axhline(-4, color="grey", linewidth=0.8)
+    mismatch.legend(fontsize=6)
+    save(figure, Path(doc) / "datasheet_pump_current.png")
+
+
+def loops(out, doc):
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(7.0, 5.0), sharex=True)
+    for bench, label in [("follower_loop", "follower"), ("bias_loop", "bias loop")]:
+        for level in ["0.3", "0.4"]:
+            data = read_wrdata(run_folder(out, "typical", bench, f"{TYPICAL}_vout_{level}") / "loop_gain.dat", ["loop_db", "loop_deg"])
+            gain.semilogx(data["frequency"], data["loop_db"], label=f"{label}, {level} V")
+            phase.semilogx(data["frequency"], data["loop_deg"], label=f"{label}, {level} V")
+    gain.axhline(0, color="grey", linewidth=0.8)
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("loop phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.legend(fontsize=7)
+    save(figure, Path(doc) / "datasheet_loops.png")
+
+
+def noise(out, doc):
+    data = read_wrdata(run_folder(out, "typical", "pump_noise", TYPICAL) / "pump_noise.dat", ["noise1.up_pa", "dn_pa"])
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.loglog(data["frequency"], data["noise1.up_pa"], label="UP source to CP_OUT")
+    axis.loglog(data["frequency"], data["dn_pa"], label="DN sink to CP_OUT")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output current noise (pA/sqrt(Hz))")
+    axis.set_title("estimate from .noise, typical, CP_OUT at 0.35 V", fontsize=9)
+    axis.legend(fontsize=8)
+    save(figure, Path(doc) / "datasheet_noise.png")
+
+
+def main(out, doc):
+    for plot in (prescaler, pump_current, loops, noise):
+        plot(out, doc)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: datasheet_plots.py OUT DOC")
+    try:
+        main(*sys.argv[1:])
+    except (OSError, ValueError) as error:
+        sys.exit(f"datasheet_plots: {error}")

@@ -1,0 +1,141 @@
+# auric_pump datasheet
+
+auric_pump is the feedback path of a 915 MHz ISM-band integer-N synthesizer, delivered as a hard macro on IHP SG13G2. It divides the VCO's carrier by N = 860 to 960, compares the divided edge with a 1 MHz reference and delivers 20 uA pulses of charge into the loop filter. You connect a VCO that spans the band, a reference, a bias current and a loop filter, and program the channel with a 7-bit word. A test mode lets a production tester measure the pump current at a test pin.
+
+## Block diagram
+
+```
+            +--------------------+   PO    +-----------------+   FB
+ CK ------->| prescaler /4 or /5 |--buf--->| swallow counters|--buf--+
+            | five-stage dynamic |         | N = 860 + CH    |       |
+            | ring               |<--buf---|                 |       v
+            +--------------------+  DIV5   +-----------------+   +-------+   UP/DN   +-------------+   +------+
+                                                        REF -buf>|  PFD  |---------->| test switch |-->| pump |--> CP_OUT
+                                                                 +-------+  TM_UP/DN +-------------+   +------+
+                                                                                       TM_MEAS  |       |  ^ DUMP
+                                                                                                v       |  |
+                                                                                              TEST      +-> follower
+ IBIAS --> pump bias (VBN, VBP) --> pump mirrors, follower tail
+```
+
+The prescaler is a ring of five dynamic inverters whose header and footer switches the carrier gates, so it divides by 5. A PMOS switch across one header removes two half periods and gives divide-by-4. The pulse-swallow counters run on the prescaler output (PO) and select divide-by-5 for the first S prescaler periods of each compare and divide-by-4 for the rest, so that N = 4M + S. FB marks the start of each compare.
+
+The PFD is tri-state. REF and FB reach it through identical kit buffers and input stages, and a reset-delay path keeps both outputs on for a short overlap so that small phase errors still give charge. The pump steers a 20 uA source and a 20 uA sink either to CP_OUT or to a dump node that a five-transistor follower holds at the CP_OUT voltage, so no series switch sits in the pumping path and the sources see the same drain voltage whether they pump or not.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA | supply | Analog blocks |
+| VDDD | supply | Standard cells and counters |
+| VSS | ground | |
+| CK | input | Carrier from the VCO buffer, rail to rail |
+| REF | input | 1 MHz reference |
+| IBIAS | input | 10 uA sunk from the macro into an NMOS diode |
+| RESETN | input | Active low. Clears the counters, forces divide-by-4 and holds the PFD in reset |
+| CH6 to CH0 | input | Channel word, N = 860 + CH. Words above 100 give N = 960 |
+| TM_UP, TM_DN | input | Static. Force the UP or DN current on in test mode |
+| TM_MEAS | input | Static. Test mode: steers the pump to TEST and holds the PFD in reset |
+| CP_OUT | analog | Pump output into the loop filter |
+| TEST | analog | Test pin |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.05 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| Carrier frequency at CK | 860 | 915 | 1000 | MHz |
+| Carrier edges, through the source's 1 kOhm | | 40 | | ps |
+| Load presented at CK | | | 30 | fF |
+| Reference frequency | | 1 | | MHz |
+| Reference edges, through the source's 1 kOhm | | 200 | | ps |
+| IBIAS | | 10 | | uA |
+| CP_OUT | 0.3 | 0.35 | 0.4 | V |
+
+The path was verified with the third-order passive loop filter of spice/loop_filter.spice, built from the kit's rppd and cap_cmim: R1 = 56 kOhm in series with C1 = 200 pF, C2 = 12 pF at CP_OUT, and R3 = 20 kOhm with C3 = 3 pF to the VCO's tuning node. It gives about 46 kHz of loop bandwidth with 59 degrees of phase margin for a VCO that spans 25 MHz over 0.3 to 0.4 V.
+
+## Programming and reset
+
+The channel word sets N = 860 + CH. CH is asynchronous to the carrier. The counters pass it through a two-stage synchroniser and take a word at the reload only once it has held for two PO edges, so a new word takes effect at the first reload that comes at least three PO edges (12 carrier cycles) after it changes, and a compare never mixes S and M from two words. You can change CH at any time.
+
+While RESETN is low the counters are cleared, DIV5 is low and the PFD is held in reset. RESETN is released in step with PO, and DIV5 stays low for three more PO edges so that the ring flushes any wrong state in divide-by-4. Release RESETN only when the carrier runs, because the ring advances only with CK.
+
+## Test mode
+
+To measure the pump current on a tester:
+
+1. Set TM_MEAS high. The PFD is held in reset whatever RESETN and REF do.
+2. Hold TEST at 0.35 V with the tester's source and measure its current.
+3. Set TM_UP high for the UP current (sourced into TEST), or TM_DN high for the DN current (sunk from TEST).
+
+The forced current equals the pumping current at CP_OUT within 2%. While TM_MEAS is high the pump's replica senses TEST instead of CP_OUT, so CP_OUT may stay on the discharged loop filter.
+
+| TM_MEAS | TM_UP | TM_DN | Current at TEST |
+|---|---|---|---|
+| 0 | x | x | none, the pump works into CP_OUT |
+| 1 | 1 | 0 | forced UP current, sourced |
+| 1 | 0 | 1 | forced DN current, sunk |
+| 1 | 1 | 1 | both, about zero net |
+
+## Timing
+
+| Item | Value |
+|---|---|
+| PO to the counters' clock | at most 300 ps, kit buffer with the counters' clock load |
+| Counters' clock to DIV5 | at most 1.5 ns at the kit's slow Liberty with 5% derate. DIV5 acts on the next prescaler period, and must settle 1 ns before the next decision half period |
+| REF to FB skew at the PFD | at most 10 ps for coincident edges |
+| PFD reset delay | 250 ps to 1 ns over corners |
+| Phase error | time between the REF and FB crossings of VDD/2 at the PFD's pins |
+
+## Characteristics
+
+{{results}}
+
+The rows come from `signoff run signoff/auric_pump.toml` and hold at the five corners typ_1p20V_27C, slow_1p05V_m40C, slow_1p05V_85C (slow devices, worst-case passives), fast_1p32V_m40C and fast_1p32V_85C (fast devices, best-case passives), unless the description names fewer. Extracted cells are simulated from their drawn layouts with capacitance only. The PFD and the test switches are schematics.
+
+## Curves
+
+Each curve was made by `make datasheet`, which runs the named testbench with `signoff sim` and plots its output.
+
+![Prescaler waveforms](datasheet_prescaler.png)
+
+Divide-by-5 and then divide-by-4 at 1000 MHz, slow, 1.05 V, -40 C: the carrier, the ring nodes on each side of the modulus stage and the buffered PO. Testbench prescaler_1g, extracted prescaler.
+
+![Pump currents](datasheet_pump_current.png)
+
+UP and DN currents and their mismatch over the output range, at each corner. Testbench pump_dc, extracted pump and follower.
+
+![Charge per compare](datasheet_charge.png)
+
+Charge per compare against phase error, transistors and model, at typical. Testbench model, extracted core and the real-number model.
+
+![Loop gains](datasheet_loops.png)
+
+Loop gain and phase of the follower and of the pump's replica-bias loop at outputs of 0.3 and 0.4 V, typical. Testbenches follower_loop and bias_loop, extracted pump and follower.
+
+![Channel hop](datasheet_hop.png)
+
+A 1 MHz channel hop of the model's loop with a 25 MHz VCO, at typical. Testbench model, real-number model with parameters from the extracted core.
+
+![Pump output noise](datasheet_noise.png)
+
+Output current noise density of the pump with the UP source or the DN sink steered to CP_OUT at 0.35 V, typical. This is an estimate from `.noise` on the operating point with every device's noise on (testbench pump_noise, extracted pump and follower). ngspice has no periodic noise analysis, so the switching of the pump and its duty cycle are not in it. In a locked loop each source is on only for the reset overlap and the phase error of each compare, and the in-band noise is roughly this density scaled by that duty.
+
+## Layout
+
+| Cell | Size | Area |
+|---|---|---|
+| prescaler | 28.76 x 7.64 um | 220 um2 |
+| pump | 128.68 x 49.51 um | 6371 um2 |
+| follower | 68.85 x 38.40 um | 2644 um2 |
+
+The pump's NMOS and PMOS mirrors are each one common-centroid row with dummies, and the follower's input pair and mirror load are each drawn ABBA with dummies. The five prescaler stages sit in ring order along one CK spine.
+
+![prescaler layout](layout_prescaler.png)
+
+![pump layout](layout_pump.png)
+
+![follower layout](layout_follower.png)
+
+The pictures come from `make layout-png`. The counters are placed and routed by the kit's OpenROAD flow (`make flow`).
