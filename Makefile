@@ -73,6 +73,19 @@ build/cosim/swallow_counters.so: $(COSIM_SOURCES)
 	test -s build/cosim/work/.so
 	mv build/cosim/work/.so $@
 
+# model testbenches, compiled here to catch errors early (the model bench compiles its own at each corner)
+.PHONY: model
+all: model
+model: build/model/compare_tb.vvp build/model/hop_tb.vvp
+
+build/model/compare_tb.vvp: bench/model/compare_tb.sv model/compare_model.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+build/model/hop_tb.vvp: bench/model/hop_tb.sv model/synth_loop.sv model/compare_model.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
 # what CI runs: the build, the scripts' tests and every sign-off configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
