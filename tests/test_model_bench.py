@@ -16,22 +16,17 @@ PS = 1e-12
 FC = 1e-15
 
 
-def measures(i_up=20e-6, i_dn=19e-6, up_delay=100 * PS, dn_delay=110 * PS, later_width=500 * PS,
-             earlier_extra=30 * PS, leak=5e-12):
+def measures(i_up=20e-6, i_dn=19e-6, up_delay=100 * PS, dn_delay=110 * PS, later_width=500 * PS, leak=5e-12):
     """Measures of an ideal run: REF and FB edges exactly as planned, UP and DN
-    rising after their own delays, the later pulse later_width long and the
-    earlier one ending earlier_extra after it."""
+    rising after their own delays and the later pulse later_width long."""
     values = {"i_up": i_up, "i_dn": -i_dn, "i_leak": leak}
     for name, phase, start in model_bench.COMPARES:
         ref, fb = (moment * NS for moment in model_bench.edges_of(phase, start))
-        values[f"ref_{name}"], values[f"fb_{name}"] = ref, fb
+        values[f"ref_{name}"], values[f"phase_{name}"] = ref, fb - ref
         values[f"q_{name}"] = 20e-6 * (fb - ref)
         if abs(phase) < 10:
-            up_on, dn_on = ref + up_delay, fb + dn_delay
-            off = max(up_on, dn_on) + later_width
-            values[f"up_on_{name}"], values[f"dn_on_{name}"] = up_on, dn_on
-            values[f"up_off_{name}"] = off + (earlier_extra if phase > 0 else 0.0)
-            values[f"dn_off_{name}"] = off + (earlier_extra if phase < 0 else 0.0)
+            values[f"up_delay_{name}"], values[f"dn_delay_{name}"] = up_delay, dn_delay
+            values[f"width_{name}"] = later_width
     return values
 
 
@@ -57,6 +52,12 @@ class Deck(unittest.TestCase):
         self.assertIn(".meas tran q_m200ns integ i(vprobe) from=2999n to=3500n", text)
         for name in model_bench.expected_measures():
             self.assertIn(f".meas tran {name} ", text)
+
+    def test_reset_delay_is_the_later_pulse(self):
+        text = model_bench.deck("/run/header.spice", "/run/cells.spice")
+        self.assertIn(".meas tran width_p500ps trig v(xdut.dn) val={vdd/2} rise=1 td=299n", text)
+        self.assertIn(".meas tran width_m500ps trig v(xdut.up) val={vdd/2} rise=1 td=799n", text)
+        self.assertIn("targ v(xdut.dn) val={vdd/2} fall=1 td=299n", text)
 
 
 class Measures(unittest.TestCase):
@@ -107,7 +108,13 @@ class Parameters(unittest.TestCase):
 
     def test_swapped_edges_fail(self):
         values = measures()
-        values["ref_p5ns"], values["fb_p5ns"] = values["fb_p5ns"], values["ref_p5ns"]
+        values["phase_p5ns"] = -values["phase_p5ns"]
+        with self.assertRaises(ValueError):
+            model_bench.take_parameters(values)
+
+    def test_phase_error_far_from_plan_fails(self):
+        values = measures()
+        values["phase_m500ps"] *= 2
         with self.assertRaises(ValueError):
             model_bench.take_parameters(values)
 

@@ -98,20 +98,26 @@ def deck(header, netlist):
         f".tran 50p {STOP_NS:g}n 0 200p",
         "",
     ]
+    # Times are measured as differences, because ngspice prints 6 digits and an absolute time at 1 us would keep 10 ps
+    half = "val={vdd/2}"
     for index, (name, phase, start) in enumerate(COMPARES, start=1):
         begin, end = window_of(phase, start)
         lines += [
             f".meas tran ref_{name} when v(xdut.ref_b)={{vdd/2}} rise={index}",
-            f".meas tran fb_{name} when v(xdut.fb_b)={{vdd/2}} rise={index}",
+            f".meas tran phase_{name} trig v(xdut.ref_b) {half} rise={index} targ v(xdut.fb_b) {half} rise={index}",
             f".meas tran q_{name} integ i(vprobe) from={begin:g}n to={end:g}n",
         ]
         if abs(phase) < 10:
-            pulse = f"from={begin:g}n to={start + abs(phase) + 50:g}n"
-            for signal in ("up", "dn"):
-                lines += [
-                    f".meas tran {signal}_on_{name} when v(xdut.{signal})={{vdd/2}} rise=1 {pulse}",
-                    f".meas tran {signal}_off_{name} when v(xdut.{signal})={{vdd/2}} fall=1 {pulse}",
-                ]
+            after = f"td={begin:g}n"
+            later = "dn" if phase > 0 else "up"
+            lines += [
+                f".meas tran up_delay_{name} trig v(xdut.ref_b) {half} rise=1 {after} "
+                f"targ v(xdut.up) {half} rise=1 {after}",
+                f".meas tran dn_delay_{name} trig v(xdut.fb_b) {half} rise=1 {after} "
+                f"targ v(xdut.dn) {half} rise=1 {after}",
+                f".meas tran width_{name} trig v(xdut.{later}) {half} rise=1 {after} "
+                f"targ v(xdut.{later}) {half} fall=1 {after}",
+            ]
         elif phase > 0:
             lines.append(f".meas tran i_up avg i(vprobe) from={start + CURRENT_WINDOW_NS[0]:g}n "
                          f"to={start + CURRENT_WINDOW_NS[1]:g}n")
@@ -125,9 +131,9 @@ def deck(header, netlist):
 def expected_measures():
     names = ["i_up", "i_dn", "i_leak"]
     for name, phase, _ in COMPARES:
-        names += [f"ref_{name}", f"fb_{name}", f"q_{name}"]
+        names += [f"ref_{name}", f"phase_{name}", f"q_{name}"]
         if abs(phase) < 10:
-            names += [f"{signal}_{edge}_{name}" for signal in ("up", "dn") for edge in ("on", "off")]
+            names += [f"up_delay_{name}", f"dn_delay_{name}", f"width_{name}"]
     return names
 
 
@@ -157,17 +163,15 @@ def take_parameters(measures):
     """
     compares, widths, skews = [], [], []
     for name, phase, start in COMPARES:
-        ref, fb = measures[f"ref_{name}"], measures[f"fb_{name}"]
+        ref, measured = measures[f"ref_{name}"], measures[f"phase_{name}"]
         begin, end = window_of(phase, start)
-        compares.append({"name": name, "ref": ref, "fb": fb, "phase": fb - ref, "start": begin * 1e-9,
+        if (measured > 0) != (phase > 0) or abs(measured * 1e9 - phase) > 0.2 * abs(phase):
+            raise ValueError(f"compare {name}: phase error {measured * 1e9:.3f} ns at the PFD pins")
+        compares.append({"name": name, "ref": ref, "fb": ref + measured, "phase": measured, "start": begin * 1e-9,
                          "stop": end * 1e-9, "charge": measures[f"q_{name}"]})
         if abs(phase) < 10:
-            later = "dn" if phase > 0 else "up"
-            widths.append(measures[f"{later}_off_{name}"] - measures[f"{later}_on_{name}"])
-            skews.append((measures[f"dn_on_{name}"] - fb) - (measures[f"up_on_{name}"] - ref))
-    for item, (name, phase, _) in zip(compares, COMPARES):
-        if (item["phase"] > 0) != (phase > 0) or abs(item["phase"] * 1e9 - phase) > 0.2 * abs(phase):
-            raise ValueError(f"compare {name}: phase error {item['phase'] * 1e9:.3f} ns at the PFD pins")
+            widths.append(measures[f"width_{name}"])
+            skews.append(measures[f"dn_delay_{name}"] - measures[f"up_delay_{name}"])
     parameters = {
         "I_UP": measures["i_up"],
         "I_DN": -measures["i_dn"],
