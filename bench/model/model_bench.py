@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the compare model against the transistors, and the model loop's channel hop."""
+"""Model bench against the charge path"""
 
 import math
 import os

@@ -47,7 +47,9 @@ Figures from the CI run of `signoff run` on each configuration in signoff/. The 
 | prescaler_division (prescaler alone) | errors (prescaler_1g) | 0 | 0 | every corner | extracted prescaler |
 | pump_alone_mismatch (pump alone) | mismatch_pct (pump_alone) | 4% | 0.67% | slow, 1.05 V, -40 C | extracted pump |
 | follower_alone_stability (follower alone) | phase_margin_deg (follower_alone) | 60 deg minimum | 85.6 deg | fast, 1.32 V, -40 C, 0.4 V | extracted follower |
-| model_agreement | charge_error_pct (model) | 5% | not built | | model |
+| model_agreement | charge_error_pct (model) | 5% | 1.89%, from `signoff sim` and not yet a CI run | fast, 1.32 V, 85 C | model against the extracted core |
+| model_ideal_charge (project) | ideal_error_pct (model) | 15% | 6.32%, from `signoff sim` and not yet a CI run | fast, 1.32 V, 85 C | model, parameters from the extracted core |
+| hop_settling (stretch) | settle_us (model) | 500 us | 37.7 us, from `signoff sim` and not yet a CI run | fast, 1.32 V, 85 C | model |
 | logic rows | counter_bench, counter_reset, counter_flow | | not built | | |
 
 Some budgets of the design are printed by the testbenches and gated by no row:
@@ -86,7 +88,7 @@ The pictures are made by `make layout-png` (tools/layout_png.py) from the GDS of
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with Verilator cosimulation, xschem, Verilator, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`, which the project needs and does not contain. Two commands do all the set-up:
+You need the tools of this machine: ngspice 45 with Verilator cosimulation, xschem, Verilator, Icarus Verilog, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`, which the project needs and does not contain. Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
@@ -125,6 +127,36 @@ To measure the pump current on a tester, set TM_MEAS high, set TM_UP or TM_DN hi
 | 1 | 0 | 1 | forced DN current, sunk |
 | 1 | 1 | 1 | both, about zero net |
 
+## Model
+
+model/compare_model.sv is a real-number SystemVerilog model of the compare. REF sets UP and FB sets DN, the side that the skew makes later waits T_SKEW, and both clear T_RESET after the later one is set. The output charge grows at I_UP while UP is set, falls at I_DN while DN is set and moves at I_LEAK all the time, and each compare adds the fixed charge of its sign as it clears. model/synth_loop.sv closes a loop around it: the loop filter as its three state equations (the values of spice/loop_filter.spice), a VCO of 903 to 928 MHz over 0.3 to 0.4 V, a divide-by-N and a 1 MHz reference.
+
+The model bench (bench/model/model_bench.py) takes the parameters from one transient of the charge path at the same corner, with CP_OUT held at 0.35 V, on six compares of +-500 ps, +-5 ns and +-200 ns. It then runs the model in Icarus on the same phase errors, measured at REF_B and FB_B at VDD/2, and hops the loop. Each compare's charge is taken from 1 ns before its earlier edge to 300 ns after its later one, in the transistors and in the model alike. To run one corner, type:
+
+    signoff sim signoff/auric_pump.toml model --corner typ_1p20V_27C --out build/model-typ
+
+| Parameter | Taken from the charge path |
+|---|---|
+| I_UP, I_DN | Mean output current 50 to 150 ns into the +200 ns and -200 ns compares |
+| T_RESET | Width of the later pulse at the PFD outputs, mean of the +-500 ps and +-5 ns compares |
+| T_SKEW | PFD delay from FB_B to DN less the delay from REF_B to UP, same compares |
+| Q_FIXED_UP, Q_FIXED_DN | Charge of the +500 ps and -500 ps compares less the model's current terms |
+| I_LEAK | Mean output current from 3.7 to 4.0 us, with the PFD idle |
+
+The fixed charges close the +-500 ps compares exactly, so model_agreement is decided at +-5 ns and +-200 ns. The project row model_ideal_charge holds the model's own +-500 ps charge to the 15% of net_charge, so that a pump fault which the model follows faithfully still fails a row.
+
+The loop starts with every filter capacitor at 0.35 V (915.5 MHz) and must lock to channel 915 before the hop, which sets N to 916 at 400 us. settle_us is the time from the hop until the VCO frequency, sampled every 100 ns, stays within 10 kHz of 916 MHz up to 1000 us. lock_us is the same for 915 MHz from time zero, and the bench fails if the loop is not locked at the hop.
+
+These figures come from `signoff sim` of the model bench at each corner. The pump, the follower and the kit's cells are extracted, and the PFD and the test switches are schematics.
+
+| Corner | I_UP | I_DN | T_RESET | T_SKEW | Q_FIXED_UP | Q_FIXED_DN | I_LEAK | charge_error_pct (worst compare) | ideal_error_pct | settle_us |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical, 1.2 V, 27 C | 20.049 uA | 20.061 uA | 493.0 ps | -0.25 ps | -0.174 fC | -0.119 fC | 10.4 pA | 1.59% (+5 ns) | 1.56% | 36.7 |
+| slow, 1.05 V, -40 C | 19.257 uA | 19.382 uA | 842.2 ps | -0.18 ps | 0.183 fC | 0.184 fC | 4.7 pA | 1.24% (+5 ns) | 3.85% | 35.8 |
+| slow, 1.05 V, 85 C | 19.747 uA | 19.819 uA | 847.9 ps | -0.17 ps | 0.024 fC | 0.073 fC | 14.2 pA | 1.46% (+5 ns) | 1.62% | 35.8 |
+| fast, 1.32 V, -40 C | 20.268 uA | 20.228 uA | 318.0 ps | -0.14 ps | -0.238 fC | -0.234 fC | 33.9 pA | 1.61% (+5 ns) | 3.28% | 36.7 |
+| fast, 1.32 V, 85 C | 20.534 uA | 20.467 uA | 351.2 ps | -0.04 ps | -0.273 fC | -0.365 fC | -181.7 pA | 1.89% (+5 ns) | 6.32% | 37.7 |
+
 ## Where things are
 
 | Folder | Contents |
@@ -134,6 +166,7 @@ To measure the pump current on a tester, set TM_MEAS high, set TM_UP or TM_DN hi
 | rtl/ | The pulse-swallow counters and their cosimulation wrapper |
 | bench/ | ngspice testbenches, one for each figure, and their Python post scripts |
 | layout/ | KLayout scripts of the drawn cells: prescaler, pump, follower |
+| model/ | The real-number model of the compare and its synthesizer loop |
 | signoff/ | The sign-off configurations (the macro and the three drawn cells), the locked limits and the pending list |
 | tests/ | Tests of the measurement scripts, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | tools/ | Bench timing, the long-run table and the layout pictures |
