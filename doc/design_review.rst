@@ -76,7 +76,9 @@ part is not built yet, the finding stays on the pending list.
      - serious
      - The model takes a fixed charge per compare for each sign, the REF to FB
        skew and a leakage current from block runs at the same corner.
-     - Not built yet: the model and its bench are on the pending list
+     - The model bench at every corner (model_agreement, 1.2% to 1.9% on
+       signoff sim), and fault_circuit_pump, which moves the model's own
+       +-500 ps charge past project row model_ideal_charge
    * - 6
      - Too little margin for a 30-sample mean plus 3 sigma on the pump mismatch
      - With 30/2 um NMOS mirrors sigma is 1.3% and mean plus 3 sigma 5.4%. The

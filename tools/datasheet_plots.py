@@ -40,7 +40,7 @@ def prescaler(out, doc):
     # one window in divide-by-5 and one in divide-by-4, from the bench's plan
     for axis, (start, stop, title) in zip(axes, [(12.0, 24.0, "divide-by-5"), (42.0, 54.0, "divide-by-4")]):
         keep = [index for index, value in enumerate(time_ns) if start <= value <= stop]
-        for name, label, offset in [("ck", "CK", 3.6), ("nprev", "n1", 2.4), ("nnext", "n3", 1.2), ("po", "PO buffered", 0.0)]:
+        for name, label, offset in [("ck", "CK", 4.5), ("nprev", "n1", 3.0), ("nnext", "n3", 1.5), ("po", "PO buffered", 0.0)]:
             axis.plot([time_ns[index] for index in keep], [data[name][index] + offset for index in keep], label=label, linewidth=1)
         axis.set_title(f"{title}, 1000 MHz, slow, 1.05 V, -40 C", fontsize=9)
         axis.set_yticks([])
@@ -94,8 +94,70 @@ def noise(out, doc):
     save(figure, Path(doc) / "datasheet_noise.png")
 
 
+def model_figures(out):
+    """Figures that the model bench printed at typical."""
+    text = (run_folder(out, "typical", "model", TYPICAL) / "command.log").read_text()
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if value and name.isidentifier():
+            figures[name] = float(value)
+    return figures
+
+
+def charge(out, doc):
+    figures = model_figures(out)
+    names = [name[len("phase_"):-len("_ps")] for name in figures if name.startswith("phase_") and name.endswith("_ps")]
+    if len(names) != 6:
+        raise ValueError(f"the model bench printed {len(names)} compares, not 6")
+    figure, (magnitude, error) = plt.subplots(1, 2, figsize=SIZE)
+    for sign, marker in [(1, "o"), (-1, "s")]:
+        chosen = sorted((abs(figures[f"phase_{name}_ps"]), name) for name in names if figures[f"phase_{name}_ps"] * sign > 0)
+        phase_ns = [phase / 1e3 for phase, _ in chosen]
+        transistor = [abs(figures[f"q_transistor_{name}_fc"]) for _, name in chosen]
+        model = [abs(figures[f"q_model_{name}_fc"]) for _, name in chosen]
+        label = "REF leads" if sign > 0 else "FB leads"
+        magnitude.loglog(phase_ns, transistor, marker=marker, linestyle="none", label=f"transistors, {label}")
+        magnitude.loglog(phase_ns, model, marker="x", linestyle="-", label=f"model, {label}")
+        ideal = [20e-6 * phase * 1e-9 * 1e15 for phase in phase_ns]
+        error.semilogx(phase_ns, [100 * (q - i) / i for q, i in zip(transistor, ideal)], marker=marker, label=f"transistors, {label}")
+        error.semilogx(phase_ns, [100 * (q - i) / i for q, i in zip(model, ideal)], marker="x", linestyle="--", label=f"model, {label}")
+    magnitude.set_xlabel("|phase error| (ns)")
+    magnitude.set_ylabel("|charge per compare| (fC)")
+    magnitude.legend(fontsize=6)
+    error.set_xlabel("|phase error| (ns)")
+    error.set_ylabel("against 20 uA x phase error (%)")
+    error.axhline(0, color="grey", linewidth=0.8)
+    error.legend(fontsize=6)
+    save(figure, Path(doc) / "datasheet_charge.png")
+
+
+def hop(out, doc):
+    path = run_folder(out, "typical", "model", TYPICAL) / "hop.dat"
+    lines = path.read_text().splitlines()
+    words = lines[0].split()
+    if words[:2] != ["#", "hop_us"] or words[3] != "channel":
+        raise ValueError(f"{path} has no hop header")
+    hop_us, channel = float(words[2]), int(words[4])
+    rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    target = (channel + 1) * 1e6
+    # from 10 us before the hop to 100 us after it
+    shown = [row for row in rows if hop_us - 10 <= row[0] <= hop_us + 100]
+    times = [row[0] - hop_us for row in shown]
+    offsets = [(row[1] - target) / 1e3 for row in shown]
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(times, offsets, linewidth=1)
+    axis.axhline(10, color="grey", linewidth=0.8)
+    axis.axhline(-10, color="grey", linewidth=0.8)
+    axis.set_ylim(-1200, 600)
+    axis.set_xlabel(f"time after the hop from {channel} to {channel + 1} MHz (us)")
+    axis.set_ylabel("VCO frequency - new channel (kHz)")
+    axis.set_title("model loop, typical, 25 MHz VCO over 0.3 to 0.4 V, +-10 kHz band", fontsize=9)
+    save(figure, Path(doc) / "datasheet_hop.png")
+
+
 def main(out, doc):
-    for plot in (prescaler, pump_current, loops, noise):
+    for plot in (prescaler, pump_current, loops, noise, charge, hop):
         plot(out, doc)
 
 
