@@ -47,11 +47,15 @@ Figures from the CI run of `signoff run` on each configuration in signoff/. The 
 | prescaler_division (prescaler alone) | errors (prescaler_1g) | 0 | 0 | every corner | extracted prescaler |
 | pump_alone_mismatch (pump alone) | mismatch_pct (pump_alone) | 4% | 0.67% | slow, 1.05 V, -40 C | extracted pump |
 | follower_alone_stability (follower alone) | phase_margin_deg (follower_alone) | 60 deg minimum | 85.6 deg | fast, 1.32 V, -40 C, 0.4 V | extracted follower |
-| model_agreement | charge_error_pct (model) | 5% | 1.89%, from `signoff sim` and not yet a CI run | fast, 1.32 V, 85 C | model against the extracted core |
-| model_ideal_charge (project) | ideal_error_pct (model) | 15% | 6.32%, from `signoff sim` and not yet a CI run | fast, 1.32 V, 85 C | model, parameters from the extracted core |
-| hop_settling (stretch) | settle_us (model) | 500 us | 37.7 us, from `signoff sim` and not yet a CI run | fast, 1.32 V, 85 C | model |
-| logic_bench | failures (counter_bench) | 0 | 0, from `signoff sim` and not yet from a CI run | typical only | RTL |
-| logic_reset | unknown_outputs (counter_reset) | 0 | 0, from `signoff sim` and not yet from a CI run | typical only | RTL |
+| model_agreement | charge_error_pct (model) | 5% | 1.89% | fast, 1.32 V, 85 C | model against the extracted core |
+| model_ideal_charge (project) | ideal_error_pct (model) | 15% | 6.32% | fast, 1.32 V, 85 C | model, parameters from the extracted core |
+| hop_settling (stretch) | settle_us (model) | 500 us | 37.7 us | fast, 1.32 V, 85 C | model, parameters from the extracted core |
+| logic_bench | failures (counter_bench) | 0 | 0 | once | RTL around the model |
+| logic_reset | unknown_outputs (counter_reset) | 0 | 0 | once | RTL |
+| logic_setup_slack | setup_slack_ns (counter_flow) | 0 ns minimum | 0.636 ns | kit's slow Liberty, 5% derate | routed netlist |
+| logic_hold_slack | hold_slack_ns (counter_flow) | 0 ns minimum | 0.114 ns | kit's fast Liberty, 5% derate | routed netlist |
+| logic_route | route_violations (counter_flow) | 0 | 0 | once | routed layout |
+| logic_gates (project) | gate_failures (counter_flow) | 0 | 0 | once | routed netlist in counter_bench |
 
 Some budgets of the design are printed by the testbenches and gated by no row:
 
@@ -67,7 +71,11 @@ The charge rows hold with the absolute current error. Extraction widened the spr
 
 The long runs of `make path-long` (runs/path_long.md, typical) cover two whole compare cycles at N = 860 and N = 960 with the carrier at N times the reference, on the extracted core with the PFD, the test switches and the kit's cells as schematics (they were run before the kit's cells were extracted). Both divide without error over 461 and 511 prescaler periods and three compares, with charge errors of 2.8% and 2.9% at about 2 ns of phase error.
 
-Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
+Every row is met, signoff/pending is empty, and `signoff run` ends SIGNOFF PASS on all four configurations. The four planted faults are caught: fault_circuit_ring (a ring closed at the wrong stage) by prescaler_division, fault_layout (a modulus switch across the wrong header, drawn and netlisted alike) by LVS, fault_circuit_pump (an UP source with 6 fingers instead of 8) by model_ideal_charge at 48% to 75%, and fault_logic (the swallow count taken as N mod 4) by logic_bench with 683 failures. The whole CI run took 29 minutes on 8 cores, and the benches of signoff/auric_pump.toml took 175 CPU-minutes of it.
+
+runs/crossed_corners.md records one run of each block's shortest testbench (prescaler_1g, pfd_timing, pump_dc, pump_start, test_mode, follower_loop and bias_loop) at ten crossings of the specification's ranges that the locked corners leave out: slow devices at 1.32 V and -40 C, fast devices at 1.05 V and 85 C, slow devices with best-case passives and fast devices with worst-case passives at both temperatures, and the skewed sf and fs corners at 1.05 V, -40 C and at 1.32 V, 85 C. `make crossed` renews it. Every block works and meets its rows there. The widest figures are a pump mismatch of 0.74% (fast devices, worst-case passives, 85 C), a divide-by-4 ripple margin of 153 ps (slow devices, best-case passives, -40 C) and 84.5 degrees in the bias loop.
+
+The [datasheet](doc/datasheet.md) describes the macro for a designer who integrates it, with the table of every row over the corners and its curves.
 
 ## Counters
 
@@ -91,6 +99,8 @@ Two Icarus testbenches in bench/counter/ check the logic, and each is a command 
 |---|---|---|
 | counter_bench | Runs the counters with a behavioural divide-by-4/5 prescaler and the real-number compare model, with the carrier at N times the 1 MHz reference. It covers every N from 860 to 960, words above 100, channel changes at the reload edge, up to four edges before it, in bursts one edge apart and at random moments, and RESETN asserted in mid-count. Each compare is checked for its modulus, its S leading divide-by-5 periods and its FB pulse, DIV5 must never change inside the prescaler's decision half period (with 1.5 ns from PO to DIV5), DIV5 must stay low for at least 8 carrier cycles after reset, and once the count has settled the model's charge per compare must not move by more than 2 fC | failures |
 | counter_reset | Starts with every register unknown, asserts RESETN with the clock stopped, clocks the counters in reset and releases it between edges | unknown_outputs |
+
+`make flow` (flow/counter_flow.py) takes the counters through the kit's stock OpenROAD flow with the constraints of flow/constraint.sdc: PO at 4 ns (1 GHz divided by 4), DIV5 due 1.5 ns after the clock pin, and CH and RESETN false paths into their synchronisers. It times the routed layout with its extracted parasitics in one OpenROAD session for each of the kit's slow and fast Liberty corners, with a derate of 0.95 early and 1.05 late, and then runs counter_bench on the routed netlist. In the CI run the 45 flip-flops routed with no violation, the worst setup slack was 0.636 ns (slow) and the worst hold slack 0.114 ns (fast), and the clock-to-DIV5 delay at the slow corner was 0.864 ns, which leaves about 0.6 ns of the 1.5 ns budget for the macro's DIV5 buffer. The flow takes about 2.5 minutes on 2 cores.
 
 `make counter` runs both on the RTL. `make counter-gates` maps the counters to the kit's cells with yosys at the typical Liberty and runs both on that netlist. To run them on another gate-level netlist of swallow_counters, use `python3 bench/counter/run.py counter_bench --netlist FILE`, and to change the delay from the counters' clock to DIV5 (1.5 ns by default), add `--div5-delay NS`.
 
@@ -121,7 +131,7 @@ You need the tools of this machine: ngspice 45 with Verilator cosimulation, xsch
 | `make path` | Builds the netlists and the counters, then runs the whole path at typical with N = 915 and prints division errors, the compare's charge error and the analog power |
 | `make test` | What CI runs: builds everything, runs the tests of the measurement scripts, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the CPU time of each bench |
 
-`make flow` takes the counters through the kit's OpenROAD flow into build/flow/ (about 2 minutes on 2 cores) and prints their worst setup and hold slack over the slow and fast corners, the routing violations and the clock-to-DIV5 delay. `make layout` draws the three core cells into build/gds/, and `make layout-png` renews the pictures in doc/. `make path-long` runs two whole compare cycles at N = 860 and N = 960 at typical (about an hour of CPU each) and writes its table to runs/path_long.md.
+`make datasheet` runs the datasheet's testbenches into build/datasheet/, draws its curves into doc/ (it installs matplotlib into build/venv) and writes doc/datasheet.md from the values of the last `signoff run` (VALUES and RUN name another). `make crossed` runs the crossed corners. `make flow` takes the counters through the kit's OpenROAD flow into build/flow/ (about 2 minutes on 2 cores) and prints their worst setup and hold slack over the slow and fast corners, the routing violations and the clock-to-DIV5 delay. `make layout` draws the three core cells into build/gds/, and `make layout-png` renews the pictures in doc/. `make path-long` runs two whole compare cycles at N = 860 and N = 960 at typical (about an hour of CPU each) and writes its table to runs/path_long.md.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and SIGNOFF FAIL or ERROR stops CI.
 
@@ -173,7 +183,7 @@ The fixed charges close the +-500 ps compares exactly, so model_agreement is dec
 
 The loop starts with every filter capacitor at 0.35 V (915.5 MHz) and must lock to channel 915 before the hop, which sets N to 916 at 400 us. settle_us is the time from the hop until the VCO frequency, sampled every 100 ns, stays within 10 kHz of 916 MHz up to 1000 us. lock_us is the same for 915 MHz from time zero, and the bench fails if the loop is not locked at the hop.
 
-These figures come from `signoff sim` of the model bench at each corner. The pump, the follower and the kit's cells are extracted, and the PFD and the test switches are schematics.
+These figures come from the model bench in the CI run of `signoff run`. The pump, the follower and the kit's cells are extracted, and the PFD and the test switches are schematics. The loop locks to channel 915 in 146 to 154 us at every corner.
 
 | Corner | I_UP | I_DN | T_RESET | T_SKEW | Q_FIXED_UP | Q_FIXED_DN | I_LEAK | charge_error_pct (worst compare) | ideal_error_pct | settle_us |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -196,6 +206,6 @@ These figures come from `signoff sim` of the model bench at each corner. The pum
 | model/ | The real-number model of the compare and its synthesizer loop |
 | signoff/ | The sign-off configurations (the macro and the three drawn cells), the locked limits and the pending list |
 | tests/ | Tests of the measurement scripts, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| tools/ | Bench timing, the long-run table and the layout pictures |
-| doc/ | Design review table, design notes and layout pictures |
-| runs/ | Recorded results of the long runs |
+| tools/ | Bench timing, the long-run and crossed-corner tables, the datasheet's table and curves, and the layout pictures |
+| doc/ | The datasheet (generated from doc/datasheet.in.md by tools/datasheet.py) and its curves, the design review table, design notes and layout pictures |
+| runs/ | Recorded results of the long runs and of the crossed corners |

@@ -106,3 +106,9 @@ The routed netlist is copied to build/flow/swallow_counters.v. It needs the kit'
 - **The +-500 ps compares agree by construction.** The fixed charges are the transistors' +-500 ps charges less the model's current terms, so model_agreement is decided at 5 ns and 200 ns. The largest gap is at +5 ns at every corner, where the transistors deliver 1.2 to 1.9 fC (1.2% to 1.9%) less than the model, against 0.1 to 0.3 fC at -5 ns. About as much (1.5 to 2.5 fC) is missing from the +200 ns compare. The UP side therefore loses a little more charge in a long pulse than in a 500 ps one. It is not a time-step effect, because a 50 ps maximum step (7.3 CPU-minutes against 2.2) left 1.45 fC of the 1.57 fC at typical. Its cause was not found, and the model does not carry it.
 - **A finger slip in a mirror needs both the schematic and the layout script.** The pump's mirror rows are fixed patterns of unit fingers, and the script stops when a device's drawn fingers differ from the LVS netlist. The planted fault (MPUP with six fingers instead of eight) therefore turns two UP fingers of the PMOS row into dummies as well, and the extracted pump then holds six UP source fingers.
 - **Edge times came out in whole picoseconds, and in tens of picoseconds after 1 us.** ngspice prints a measure with six digits, so the first bench, which took the phase errors, PFD delays and pulse widths as differences of absolute `when` times, read the reset delay and the skew in steps of 10 ps at the 5 ns compares. Each is now measured as a trig and targ difference, and only the window placement uses absolute times.
+
+## Datasheet and crossed corners
+
+- **The noise testbench stopped with "ac input not found".** `.noise` needs an input source with an AC value even when only the output noise is wanted. VDD carries `ac 1` in pump_noise, which runs no AC analysis of its own.
+- **`.meas` can't read a noise plot.** It is limited to tran, dc, sp and ac, so pump_noise takes the densities at 100 kHz and 1 MHz by their point index in a decade sweep and prints the frequency of that point beside them.
+- **No block failed at the crossed corners.** Slow devices at 1.32 V, fast devices at 1.05 V and 85 C, both device corners against the other extreme of the passives, and the sf and fs corners all met every row of the seven shortest testbenches (runs/crossed_corners.md).
