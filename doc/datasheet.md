@@ -32,7 +32,7 @@ The PFD is tri-state. REF and FB reach it through identical kit buffers and inpu
 | VSS | ground | |
 | CK | input | Carrier from the VCO buffer, rail to rail |
 | REF | input | 1 MHz reference |
-| IBIAS | input | 10 uA sunk from the macro into an NMOS diode |
+| IBIAS | input | Bias current of 10 uA, fed into the pin and sunk by an NMOS diode |
 | RESETN | input | Active low. Clears the counters, forces divide-by-4 and holds the PFD in reset |
 | CH6 to CH0 | input | Channel word, N = 860 + CH. Words above 100 give N = 960 |
 | TM_UP, TM_DN | input | Static. Force the UP or DN current on in test mode |
@@ -54,7 +54,7 @@ The PFD is tri-state. REF and FB reach it through identical kit buffers and inpu
 | IBIAS | | 10 | | uA |
 | CP_OUT | 0.3 | 0.35 | 0.4 | V |
 
-The path was verified with the third-order passive loop filter of spice/loop_filter.spice, built from the kit's rppd and cap_cmim: R1 = 56 kOhm in series with C1 = 200 pF, C2 = 12 pF at CP_OUT, and R3 = 20 kOhm with C3 = 3 pF to the VCO's tuning node. With 20 uA, N = 915 and a VCO that spans 25 MHz over 0.3 to 0.4 V, its open-loop gain, computed from these values, crosses unity at 46 kHz with 59 degrees of phase margin.
+The whole-path testbenches run with the third-order passive loop filter of spice/loop_filter.spice, built from the kit's rppd and cap_cmim: R1 = 56 kOhm in series with C1 = 200 pF, C2 = 12 pF at CP_OUT, and R3 = 20 kOhm with C3 = 3 pF to the VCO's tuning node. With 20 uA, N = 915 and a VCO that spans 25 MHz over 0.3 to 0.4 V, its open-loop gain, computed from these values, crosses unity at 46 kHz with 59 degrees of phase margin.
 
 ## Programming and reset
 
