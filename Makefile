@@ -158,9 +158,9 @@ $(GATES): rtl/swallow_counters.sv
 	    stat -liberty $(LIBERTY_TYP); write_verilog -noattr -noexpr $@"
 	@test -s $@
 
-# datasheet: curves from fresh runs, and the results table from the values of a whole signoff run
+# datasheet: curves from fresh runs, and the results tables from the values of whole signoff runs
 VENV := build/venv
-VALUES ?= build/signoff/auric_pump/spec/values.csv
+SIGNOFF_OUT ?= build/signoff
 RUN ?= the last signoff run in build/signoff/auric_pump
 DATASHEET_OUT := build/datasheet
 TYPICAL := typ_1p20V_27C
@@ -172,7 +172,8 @@ datasheet: all layout $(VENV)/ok
 	signoff sim signoff/auric_pump.toml pump_dc --corner $(ALL_CORNERS) --samples 0 --out $(DATASHEET_OUT)/pump -j $(JOBS)
 	signoff sim signoff/auric_pump.toml follower_loop bias_loop pump_noise model --corner $(TYPICAL) --out $(DATASHEET_OUT)/typical -j $(JOBS)
 	$(VENV)/bin/python tools/datasheet_plots.py $(DATASHEET_OUT) doc
-	$(PYTHON) tools/datasheet.py $(VALUES) --run "$(RUN)" > doc/datasheet.md.new
+	$(PYTHON) tools/datasheet.py $(SIGNOFF_OUT)/auric_pump/spec/values.csv --run "$(RUN)" \
+	    $(foreach cell,prescaler pump follower,--cell $(cell)=$(SIGNOFF_OUT)/$(cell)/spec/values.csv) > doc/datasheet.md.new
 	mv doc/datasheet.md.new doc/datasheet.md
 
 # matplotlib for the curves, in a virtual environment of its own

@@ -76,6 +76,13 @@ class DatasheetTableTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             datasheet.table([{"name": "x", "figure": "nobench.y", "max": 1}], {"x": [("typ_1p20V_27C", 0.5)]})
 
+    def test_bad_cell_argument_fails(self):
+        print("datasheet: a drawn cell named without its values fails")
+        with tempfile.TemporaryDirectory() as folder:
+            values = write(folder, "row,where,value,unit,netlist\npump_mismatch,typ_1p20V_27C,0.5,%,x\n")
+            with self.assertRaises(ValueError):
+                datasheet.main([str(values), "--run", "a test", "--cell", "pump"])
+
 
 if __name__ == "__main__":
     unittest.main()

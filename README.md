@@ -131,7 +131,7 @@ You need the tools of this machine: ngspice 45 with Verilator cosimulation, xsch
 | `make path` | Builds the netlists and the counters, then runs the whole path at typical with N = 915 and prints division errors, the compare's charge error and the analog power |
 | `make test` | What CI runs: builds everything, runs the tests of the measurement scripts, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the CPU time of each bench |
 
-`make datasheet` runs the datasheet's testbenches into build/datasheet/, draws its curves into doc/ (it installs matplotlib into build/venv) and writes doc/datasheet.md from the values of the last `signoff run` (VALUES and RUN name another). `make crossed` runs the crossed corners. `make flow` takes the counters through the kit's OpenROAD flow into build/flow/ (about 2 minutes on 2 cores) and prints their worst setup and hold slack over the slow and fast corners, the routing violations and the clock-to-DIV5 delay. `make layout` draws the three core cells into build/gds/, and `make layout-png` renews the pictures in doc/. `make path-long` runs two whole compare cycles at N = 860 and N = 960 at typical (about an hour of CPU each) and writes its table to runs/path_long.md.
+`make datasheet` runs the datasheet's testbenches into build/datasheet/, draws its curves into doc/ (it installs matplotlib into build/venv) and writes doc/datasheet.md from the values of the last `signoff run` of each configuration (SIGNOFF_OUT and RUN name another run). `make crossed` runs the crossed corners. `make flow` takes the counters through the kit's OpenROAD flow into build/flow/ (about 2 minutes on 2 cores) and prints their worst setup and hold slack over the slow and fast corners, the routing violations and the clock-to-DIV5 delay. `make layout` draws the three core cells into build/gds/, and `make layout-png` renews the pictures in doc/. `make path-long` runs two whole compare cycles at N = 860 and N = 960 at typical (about an hour of CPU each) and writes its table to runs/path_long.md.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and SIGNOFF FAIL or ERROR stops CI.
 
