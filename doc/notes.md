@@ -103,7 +103,7 @@ The routed netlist is copied to build/flow/swallow_counters.v. It needs the kit'
 
 - **A negative skew held DN off for the rest of the window.** The first model delayed DN by T_SKEW, and the charge path's skew is negative at typical (-0.25 ps) and at slow, 85 C (-0.5 ps). Icarus takes a negative delay as a huge one, so a test run with -500 ps gave 6.0 pC per compare instead of 0 and -20 fC. A negative skew now delays the UP side instead.
 - **The model bench's own ngspice found no PSP models outside signoff.** $SIGNOFF_HEADER holds the corner's model libraries but not the OSDI loads, which signoff supplies through its .spiceinit (SPICE_USERINIT_DIR). The bench therefore runs its decks only under `signoff sim` or `signoff run`, and it exits non-zero when it is started without $SIGNOFF_DIR.
-- **The +-500 ps compares agree by construction.** The fixed charges are the transistors' +-500 ps charges less the model's current terms, so model_agreement is decided at 5 ns and 200 ns. The largest gap is at +5 ns at every corner, where the transistors deliver 1.2 to 1.9 fC (1.2% to 1.9%) less than the model, against 0.1 to 0.3 fC at -5 ns. About as much (1.5 to 2.5 fC) is missing from the +200 ns compare. The UP side therefore loses a little more charge in a long pulse than in a 500 ps one. It is not a time-step effect, because a 50 ps maximum step (7.3 CPU-minutes against 2.2) left 1.45 fC of the 1.57 fC at typical. Its cause was not found, and the model does not carry it.
+- **The +-500 ps compares agree by construction.** The fixed charges are the transistors' +-500 ps charges less the model's current terms, so model_agreement is decided at 5 ns and 200 ns. The largest gap is at +5 ns at every corner, where the transistors deliver 1.2 to 1.9 fC (1.2% to 1.9%) less than the model, against 0.1 to 0.3 fC at -5 ns. About as much (1.5 to 2.5 fC) is missing from the +200 ns compare. The UP side therefore loses a little more charge in a long pulse than in a 500 ps one. It is not a time-step effect, because a 50 ps maximum step (7.3 CPU-minutes against 2.2) left 1.45 fC of the 1.57 fC at typical. Its cause was not found, and the model does not carry it. One probe run of the model testbench's deck at typical (saving SU, VBP, DUMP and SD) showed that during the +5 ns pulse CP_OUT receives 19.50 uA rising to 19.76 uA, against 20.05 uA late in the +200 ns pulse, while SU holds within 3 mV and VBP within 0.2 mV, so the UP source itself is steady. DUMP sags by 32 mV in the same time, because the follower then feeds the DN sink alone, and about 0.2 uA flows back into CP_OUT for some 15 ns after the pulse as DUMP recovers. That points at charge taken by the capacitance from CP_OUT to the follower's moving nodes, of which not all returns within the window, but it was not traced further.
 - **A finger slip in a mirror needs both the schematic and the layout script.** The pump's mirror rows are fixed patterns of unit fingers, and the script stops when a device's drawn fingers differ from the LVS netlist. The planted fault (MPUP with six fingers instead of eight) therefore turns two UP fingers of the PMOS row into dummies as well, and the extracted pump then holds six UP source fingers.
 - **Edge times came out in whole picoseconds, and in tens of picoseconds after 1 us.** ngspice prints a measure with six digits, so the first bench, which took the phase errors, PFD delays and pulse widths as differences of absolute `when` times, read the reset delay and the skew in steps of 10 ps at the 5 ns compares. Each is now measured as a trig and targ difference, and only the window placement uses absolute times.
 
