@@ -69,7 +69,7 @@ Some budgets of the design are printed by the testbenches and gated by no row:
 
 The charge rows hold with the absolute current error. Extraction widened the spread of the +-500 ps charge error under mismatch (sigma 2.1% against 1.4% on the first schematic), because a few samples carry up to about 1 fC of fixed charge per compare, which doc/notes.md describes.
 
-The long runs of `make path-long` (runs/path_long.md, typical) cover two whole compare cycles at N = 860 and N = 960 with the carrier at N times the reference, on the extracted core with the PFD, the test switches and the kit's cells as schematics (they were run before the kit's cells were extracted). Both divide without error over 461 and 511 prescaler periods and three compares, with charge errors of 2.8% and 2.9% at about 2 ns of phase error.
+The long runs of `make path-long` (runs/path_long.md, typical) cover two whole compare cycles at N = 860 and N = 960 with the carrier at N times the reference, with the counters' present RTL (both synchronisers), on the extracted core and kit cells with the PFD and the test switches as schematics. Both divide without error over 461 and 511 prescaler periods and three compares, with charge errors of 2.8% and 2.9% at about 2 ns of phase error.
 
 Every row is met, signoff/pending is empty, and `signoff run` ends SIGNOFF PASS on all four configurations. The four planted faults are caught: fault_circuit_ring (a ring closed at the wrong stage) by prescaler_division, fault_layout (a modulus switch across the wrong header, drawn and netlisted alike) by LVS, fault_circuit_pump (an UP source with 6 fingers instead of 8) by model_ideal_charge at 48% to 75%, and fault_logic (the swallow count taken as N mod 4) by logic_bench with 683 failures. The whole CI run took 29 minutes on 8 cores, and the benches of signoff/auric_pump.toml took 175 CPU-minutes of it.
 
