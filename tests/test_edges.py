@@ -22,6 +22,16 @@ class ReadColumns(unittest.TestCase):
             with self.subTest(name=name), self.assertRaises(ValueError):
                 edges.read_columns(CASES / f"prescaler_edges_{name}.dat")
 
+    def test_other_scale_and_named_columns(self):
+        columns = edges.read_columns(CASES / "pump_dc_sweep_ok.dat", "v-sweep", ["dc1.i_up", "i_dn"])
+        self.assertEqual(columns["v-sweep"], [0.3, 0.305])
+        self.assertEqual(columns["i_dn"], [19.7, 20.8])
+        self.assertEqual(columns["mismatch"], [0.17, -0.48])
+        with self.assertRaises(ValueError):
+            edges.read_columns(CASES / "pump_dc_sweep_ok.dat")
+        with self.assertRaises(ValueError):
+            edges.read_columns(CASES / "pump_dc_sweep_ok.dat", "v-sweep", ["i_up"])
+
     def test_missing_file_raises(self):
         with self.assertRaises(OSError):
             edges.read_columns(CASES / "prescaler_edges_absent.dat")

@@ -9,8 +9,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wrdata import read_wrdata  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench" / "post"))
+from edges import read_columns  # noqa: E402
 
 CORNERS = ["typ_1p20V_27C", "slow_1p05V_m40C", "slow_1p05V_85C", "fast_1p32V_m40C", "fast_1p32V_85C"]
 TYPICAL = "typ_1p20V_27C"
@@ -33,8 +33,8 @@ def save(figure, path):
 
 
 def prescaler(out, doc):
-    data = read_wrdata(run_folder(out, "prescaler", "prescaler_1g", "slow_1p05V_m40C") / "count_1g.dat",
-                       ["ck", "po", "nprev", "nnext"])
+    data = read_columns(run_folder(out, "prescaler", "prescaler_1g", "slow_1p05V_m40C") / "count_1g.dat",
+                        names=["ck", "po", "nprev", "nnext"])
     time_ns = [value * 1e9 for value in data["time"]]
     figure, axes = plt.subplots(2, 1, figsize=(7.0, 5.0), sharey=True)
     # one window in divide-by-5 and one in divide-by-4, from the bench's plan
@@ -52,7 +52,8 @@ def prescaler(out, doc):
 def pump_current(out, doc):
     figure, (currents, mismatch) = plt.subplots(1, 2, figsize=SIZE)
     for corner in CORNERS:
-        data = read_wrdata(run_folder(out, "pump", "pump_dc", corner) / "pump_dc_sweep.dat", ["dc1.i_up", "i_dn", "mismatch"])
+        data = read_columns(run_folder(out, "pump", "pump_dc", corner) / "pump_dc_sweep.dat", "v-sweep",
+                            ["dc1.i_up", "i_dn", "mismatch"])
         volts = data["v-sweep"]
         line, = currents.plot(volts, data["dc1.i_up"], label=f"{corner} UP")
         currents.plot(volts, data["i_dn"], linestyle="--", color=line.get_color())
@@ -71,7 +72,8 @@ def loops(out, doc):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(7.0, 5.0), sharex=True)
     for bench, label in [("follower_loop", "follower"), ("bias_loop", "bias loop")]:
         for level in ["0.3", "0.4"]:
-            data = read_wrdata(run_folder(out, "typical", bench, f"{TYPICAL}_vout_{level}") / "loop_gain.dat", ["loop_db", "loop_deg"])
+            data = read_columns(run_folder(out, "typical", bench, f"{TYPICAL}_vout_{level}") / "loop_gain.dat",
+                                "frequency", ["loop_db", "loop_deg"])
             gain.semilogx(data["frequency"], data["loop_db"], label=f"{label}, {level} V")
             phase.semilogx(data["frequency"], data["loop_deg"], label=f"{label}, {level} V")
     gain.axhline(0, color="grey", linewidth=0.8)
@@ -83,7 +85,8 @@ def loops(out, doc):
 
 
 def noise(out, doc):
-    data = read_wrdata(run_folder(out, "typical", "pump_noise", TYPICAL) / "pump_noise.dat", ["noise1.up_pa", "dn_pa"])
+    data = read_columns(run_folder(out, "typical", "pump_noise", TYPICAL) / "pump_noise.dat", "frequency",
+                        ["noise1.up_pa", "dn_pa"])
     figure, axis = plt.subplots(figsize=SIZE)
     axis.loglog(data["frequency"], data["noise1.up_pa"], label="UP source to CP_OUT")
     axis.loglog(data["frequency"], data["dn_pa"], label="DN sink to CP_OUT")

@@ -3,39 +3,43 @@
 import math
 
 
-def read_columns(path):
+def read_columns(path, scale="time", names=()):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict from vector name to a list of floats. Raises ValueError
-    on a missing header, a ragged or unparsable row, a non-finite value or
-    a file with fewer than two rows.
+    on a header that does not start with the scale or lacks one of names,
+    a ragged or unparsable row, a non-finite value, a file with fewer than
+    two rows or a scale that runs backwards.
     """
     with open(path) as handle:
-        names = handle.readline().split()
-        if not names or names[0] != "time":
-            raise ValueError(f"{path}: no wrdata header")
-        if len(set(names)) != len(names):
+        header = handle.readline().split()
+        if not header or header[0] != scale:
+            raise ValueError(f"{path}: no wrdata header with {scale} first")
+        if len(set(header)) != len(header):
             raise ValueError(f"{path}: repeated column name")
-        columns = {name: [] for name in names}
+        missing = [name for name in names if name not in header]
+        if missing:
+            raise ValueError(f"{path}: no {', '.join(missing)}")
+        columns = {name: [] for name in header}
         for number, line in enumerate(handle, start=2):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != len(names):
-                raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+            if len(fields) != len(header):
+                raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
             try:
                 values = [float(field) for field in fields]
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a number") from None
             if not all(math.isfinite(value) for value in values):
                 raise ValueError(f"{path}:{number}: non-finite value")
-            for name, value in zip(names, values):
+            for name, value in zip(header, values):
                 columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2:
+    steps = columns[scale]
+    if len(steps) < 2:
         raise ValueError(f"{path}: fewer than two rows")
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise ValueError(f"{path}: time runs backwards")
+    if any(later < earlier for earlier, later in zip(steps, steps[1:])):
+        raise ValueError(f"{path}: {scale} runs backwards")
     return columns
 
 
