@@ -10,7 +10,8 @@ Vref ref_src 0 PULSE(0 {vdd} 199.9n 200p 200p 499.8n 1u)
 Rref ref_src ref_in 1k
 Xbref ref ref_in vdd 0 sg13g2_buf_2
 
-* Feedback: 20 ns late under reset, in step, 2 ns late, 2 ns early, in step, 50 ps late, 50 ps early,
+* Feedback: 20 ns late under reset, in step, 2 ns late, 2 ns early, in step, then held low through
+* one REF edge (UP pumping) and raised twice while REF is low (DN pumping), 50 ps late, 50 ps early,
 * and last a 4 ns pulse 20 ns early, as the counters give it
 Vfb fb_src 0 PWL(
 + 0 0 219.9n 0 220.1n {vdd} 699.9n {vdd}
@@ -21,8 +22,7 @@ Vfb fb_src 0 PWL(
 + 4700.1n 0 5199.9n 0 5200.1n {vdd} 5699.9n {vdd}
 + 5700.1n 0 6199.9n 0 6200.1n {vdd} 6699.9n {vdd}
 + 6700.1n 0 7199.9n 0 7200.1n {vdd} 7699.9n {vdd}
-+ 7700.1n 0 8199.9n 0 8200.1n {vdd} 8699.9n {vdd}
-+ 8700.1n 0 9199.9n 0 9200.1n {vdd} 9699.9n {vdd}
++ 7700.1n 0 8699.9n 0 8700.1n {vdd} 8719.9n {vdd} 8720.1n 0 8739.9n 0 8740.1n {vdd} 9699.9n {vdd}
 + 9700.1n 0 10199.95n 0 10200.15n {vdd} 10699.9n {vdd}
 + 10700.1n 0 11199.85n 0 11200.05n {vdd} 11699.9n {vdd}
 + 11700.1n 0 12179.9n 0 12180.1n {vdd} 12183.9n {vdd} 12184.1n 0)
@@ -33,12 +33,10 @@ Xbfb fb fb_in vdd 0 sg13g2_buf_2
 Vresetn resetn_src 0 PWL(0 0 899.9n 0 900.1n {vdd})
 Rresetn resetn_src resetn 1k
 Vtm_up tm_up_src 0 PWL(0 0 3899.9n 0 3900.1n {vdd} 4899.9n {vdd} 4900.1n 0
-+ 5999.9n 0 6000.1n {vdd} 6899.9n {vdd} 6900.1n 0
-+ 7999.9n 0 8000.1n {vdd} 8899.9n {vdd} 8900.1n 0)
++ 5999.9n 0 6000.1n {vdd} 6899.9n {vdd} 6900.1n 0)
 Rtm_up tm_up_src tm_up 1k
 Vtm_dn tm_dn_src 0 PWL(0 0 4949.9n 0 4950.1n {vdd} 5899.9n {vdd} 5900.1n 0
-+ 6999.9n 0 7000.1n {vdd} 7899.9n {vdd} 7900.1n 0
-+ 8999.9n 0 9000.1n {vdd} 9899.9n {vdd} 9900.1n 0)
++ 6999.9n 0 7000.1n {vdd} 7899.9n {vdd} 7900.1n 0)
 Rtm_dn tm_dn_src tm_dn 1k
 Vtm_meas tm_meas_src 0 PWL(0 0 5949.9n 0 5950.1n {vdd} 7949.9n {vdd} 7950.1n 0)
 Rtm_meas tm_meas_src tm_meas 1k
@@ -148,9 +146,15 @@ Vtest test 0 0.35
 .meas tran fine_lag_phase_ps param='(ref11-fb11)*1e12'
 .meas tran fine_lag_error_ps param='((dn11_off-dn11_on)-(up11_off-up11_on))*1e12-fine_lag_phase_ps'
 
-* Forced outputs
-.meas tran force_up_min min v(up) from=4u to=4.9u
-.meas tran force_dn_min min v(dn) from=5u to=5.9u
+* Test pins high with TM_MEAS low leave the outputs to the PFD, after its in-step compare
+.meas tran tm_up_idle_max max v(up) from=4.3u to=4.85u
+.meas tran tm_dn_idle_max max v(dn) from=5.3u to=5.85u
+.meas tran tm_up_idle_frac param='tm_up_idle_max/vdd'
+.meas tran tm_dn_idle_frac param='tm_dn_idle_max/vdd'
+
+* Forced outputs in test mode
+.meas tran force_up_min min v(up) from=6.1u to=6.85u
+.meas tran force_dn_min min v(dn) from=7.1u to=7.85u
 .meas tran force_up_frac param='force_up_min/vdd'
 .meas tran force_dn_frac param='force_dn_min/vdd'
 
@@ -160,13 +164,18 @@ Vtest test 0 0.35
 .meas tran meas_guo_frac param='meas_guo_min/vdd'
 .meas tran meas_gdo_frac param='meas_gdo_max/vdd'
 
-* Forced currents at the test pin against the output
+* Forced currents at the test pin against the pumping currents
+* UP pumps from the REF edge at 8.2 us until FB rises at 8.7 us, and DN from FB's second edge at
+* 8.74 us until the REF edge at 9.2 us.
 .meas tran itest_up avg i(vtest) from=6.3u to=6.65u
 .meas tran itest_dn avg i(vtest) from=7.3u to=7.65u
 .meas tran iout_up avg i(vcp) from=8.3u to=8.65u
-.meas tran iout_dn avg i(vcp) from=9.3u to=9.65u
+.meas tran iout_dn avg i(vcp) from=8.8u to=9.15u
 .meas tran test_up_error_pct param='abs(itest_up/iout_up-1)*100'
 .meas tran test_dn_error_pct param='abs(itest_dn/iout_dn-1)*100'
+.meas tran pump_up_min min v(up) from=8.3u to=8.65u
+.meas tran pump_dn_min min v(dn) from=8.8u to=9.15u
+.meas tran pump_set_frac param='min(pump_up_min, pump_dn_min)/vdd'
 
 * Short FB pulse ahead of REF: DN set, then cleared by the reset while FB is low again
 .meas tran short_fb_set_max max v(dn) from=12.17u to=12.23u

@@ -24,7 +24,7 @@ VTM tm_meas 0 {vdd*measure}
 xpump vdda 0 ibias tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
 xfollower vdda 0 cp_out dump dump vbp follower
 
-.save v(cp_out) v(su) v(sd) i(vcp) v(test) v(xpump.sense)
+.save v(cp_out) v(su) v(sd) i(vcp) v(test) v(xpump.sense) v(ibias) v(vbn)
 
 .control
 * UP alone on
@@ -79,6 +79,31 @@ if dc3.sense_out_mv > sense_test_mv
   let sense_error_mv = dc3.sense_out_mv
 end
 print sense_error_mv
+
+* IBIAS pin at 0.35 V output, and the currents at 9, 10 and 11 uA of bias
+alterparam measure=0
+alterparam upon=1
+reset
+dc ibias 9u 11u 1u
+let i_up_bias = i(vcp)*1e6
+let ibias_vbn = (v(ibias) - v(vbn))*1e3
+meas dc ibias_v find v(ibias) at=10u
+meas dc ibias_over_vbn_mv find ibias_vbn at=10u
+meas dc up_9ua find i_up_bias at=9u
+meas dc up_10ua find i_up_bias at=10u
+meas dc up_11ua find i_up_bias at=11u
+alterparam upon=0
+reset
+dc ibias 9u 11u 1u
+let i_dn_bias = -i(vcp)*1e6
+meas dc dn_9ua find i_dn_bias at=9u
+meas dc dn_10ua find i_dn_bias at=10u
+meas dc dn_11ua find i_dn_bias at=11u
+
+* percent of pump current per percent of IBIAS, over 9 to 11 uA
+let up_ibias_sensitivity = (dc5.up_11ua - dc5.up_9ua)/dc5.up_10ua/0.2
+let dn_ibias_sensitivity = (dn_11ua - dn_9ua)/dn_10ua/0.2
+print up_ibias_sensitivity dn_ibias_sensitivity
 .endc
 
 .end

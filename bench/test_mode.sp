@@ -12,21 +12,17 @@ ibias_pumping VDDA IBIAS_PUMPING 10u
 * REF at 1 MHz, 200 ps edges through 1 kOhm, first edge at 1 us
 vref ref_source 0 pulse(0 {vdd} 1u 200p 200p 499.8n 1u)
 rref_forced ref_source REF_FORCED 1k
-rref_pumping ref_source REF_PUMPING 1k
 
 * no carrier, so FB stays low
 vfb fb_source 0 0
 rfb_forced fb_source FB_FORCED 1k
-rfb_pumping fb_source FB_PUMPING 1k
 
 * static pins
 .param up_on=0 dn_on=0
 vtm_up tm_up_source 0 {vdd*up_on}
 rtm_up_forced tm_up_source TM_UP_FORCED 1k
-rtm_up_pumping tm_up_source TM_UP_PUMPING 1k
 vtm_dn tm_dn_source 0 {vdd*dn_on}
 rtm_dn_forced tm_dn_source TM_DN_FORCED 1k
-rtm_dn_pumping tm_dn_source TM_DN_PUMPING 1k
 vhigh high_source 0 {vdd}
 vlow low_source 0 0
 
@@ -41,9 +37,19 @@ xfilter CP_FORCED VCTRL 0 loop_filter
 .ic v(CP_FORCED)=0 v(xfilter.n1)=0 v(VCTRL)=0
 vtest TEST_FORCED 0 0.35
 
-* pumping reference: PFD held in reset, TM_MEAS low, CP_OUT held at 0.35 V
-rreset_pumping low_source RESETN_PUMPING 1k
+* pumping reference from the PFD, TM_MEAS low, CP_OUT held at 0.35 V
+* RESETN starts low and rises at 500 ns, because from a high start the PFD would sit in its reset
+* loop's metastable state with UP and DN both high. At 1 us one REF edge with FB low sets UP, or
+* one FB edge with REF low sets DN, and nothing clears it within the run.
+vreset_pumping reset_pumping_source 0 pwl(0 0 500n 0 500.2n {vdd})
+rreset_pumping reset_pumping_source RESETN_PUMPING 1k
+vref_pumping ref_pumping_source 0 pwl(0 0 1u 0 1.0002u {vdd*up_on})
+rref_pumping ref_pumping_source REF_PUMPING 1k
+vfb_pumping fb_pumping_source 0 pwl(0 0 1u 0 1.0002u {vdd*dn_on})
+rfb_pumping fb_pumping_source FB_PUMPING 1k
 rmeas_pumping low_source TM_MEAS_PUMPING 1k
+rtm_up_pumping low_source TM_UP_PUMPING 1k
+rtm_dn_pumping low_source TM_DN_PUMPING 1k
 xpumping VDDA VDDD 0 REF_PUMPING FB_PUMPING IBIAS_PUMPING RESETN_PUMPING TM_UP_PUMPING TM_DN_PUMPING
 + TM_MEAS_PUMPING CP_PUMPING TEST_PUMPING charge_path
 vout CP_PUMPING 0 0.35
@@ -59,6 +65,7 @@ vtest_pumping TEST_PUMPING 0 0.35
 .csparam vdd={vdd}
 
 .save i(vtest) i(vout) v(CP_FORCED) v(xforced.up) v(xforced.dn) v(xforced.vbp)
++ v(xpumping.up) v(xpumping.dn)
 
 .control
 * UP forced
@@ -69,6 +76,8 @@ meas tran i_up_test avg i(vtest) from=2.5u to=5.5u
 meas tran i_up_out avg i(vout) from=2.5u to=5.5u
 meas tran dn_during_up max v(xforced.dn) from=0.5u to=6u
 meas tran cp_up_max max v(CP_FORCED) from=0 to=6u
+meas tran pumping_up_min min v(xpumping.up) from=2.5u to=5.5u
+meas tran pumping_dn_stray max v(xpumping.dn) from=2.5u to=5.5u
 
 * DN forced
 alterparam up_on=0
@@ -79,6 +88,8 @@ meas tran i_dn_test avg i(vtest) from=2.5u to=5.5u
 meas tran i_dn_out avg i(vout) from=2.5u to=5.5u
 meas tran up_during_dn max v(xforced.up) from=0.5u to=6u
 meas tran cp_dn_max max v(CP_FORCED) from=0 to=6u
+meas tran pumping_dn_min min v(xpumping.dn) from=2.5u to=5.5u
+meas tran pumping_up_stray max v(xpumping.up) from=2.5u to=5.5u
 
 * report in microamps and percent
 let i_up_out_ua = tran1.i_up_out*1e6
@@ -100,13 +111,23 @@ if cp_dn_max > tran1.cp_up_max
   let cp_out_max_mv = cp_dn_max*1e3
 end
 
+* pumping side: the set output as a share of the supply, and the other one
+let pumping_set_frac = tran1.pumping_up_min/$&vdd
+if pumping_dn_min < tran1.pumping_up_min
+  let pumping_set_frac = pumping_dn_min/$&vdd
+end
+let pumping_stray_frac = tran1.pumping_dn_stray/$&vdd
+if pumping_up_stray > tran1.pumping_dn_stray
+  let pumping_stray_frac = pumping_up_stray/$&vdd
+end
+
 * fail the comparison when a pumping current is missing, since two leakages can agree
 if abs(i_up_out_ua) < 1 | abs(i_dn_out_ua) < 1
   echo test_mode: a pumping current is below 1 uA, so the comparison is void
   let error_pct = 100
 end
 print i_up_out_ua i_dn_out_ua i_up_test_ua i_dn_test_ua up_error_pct dn_error_pct error_pct
-print stray_up_frac stray_dn_frac cp_out_max_mv
+print stray_up_frac stray_dn_frac cp_out_max_mv pumping_set_frac pumping_stray_frac
 quit
 .endc
 

@@ -69,10 +69,17 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **Test mode rested on RESETN being low.** With RESETN high the operating point left both flip-flops near 0.62 V, REF then left one set, and forced UP read -1.2 uA at typical. NOR(TM_MEAS, NOT RESETN) now feeds the reset NAND in place of RESETN, so TM_MEAS holds both flip-flops in reset and the reset-delay path is unchanged.
 - **A 4 ns FB pulse leading REF left DN set.** The reset arrived while the slave's clock was low, and the weak keeper could not be flipped within the reset pulse. A PMOS gated by the inverted reset now clears each slave directly.
 - **Skew under mismatch is still open.** At typical, 4 of 30 samples give more than 10 ps of REF to FB skew (sigma 6.9 ps). About a third of the spread comes from the kit buffers, and larger PFD devices stopped helping. The nominal row pfd_skew holds, and no row yet asks for mismatch on the skew.
+- **TM_UP and TM_DN forced the pump in every mode.** Each output gate was NOR(TM_UP, q_up), so a test pin left high steered its source to CP_OUT whatever TM_MEAS and RESETN did, and no compare could cancel it. With both pins high, TM_MEAS low and CP_OUT held at 0.35 V, test_pins_idle read -6.95 nA at typical, which is the two sources' mismatch. Each pin now reaches its NOR through a NAND with TM_MEAS and an inverter, so it acts only in test mode, while the NOR, the flip-flops and the reset path keep their sizes. The inverter's NMOS is 1 um wide so that it holds the NOR input at VSS against the kick of the NOR's rising output. The testbench now reads 4.7 pA to 0.18 nA over the corners. At the three corners run before and after (typical, slow -40 C, fast 85 C) the reset delay moved by 0.3 to 1.5 ps and the skew by less than 0.002 ps. The 12 new devices shift the mismatch draws of the test switches, pump and follower, so net_charge_mismatch at typical went from 10.29% to 12.37% (30 samples, the old PFD run again for the comparison), while each sample's skew stayed within 1 ps of its old value and its charges changed as much as new draws do.
 
 ## Testbenches
 
-- **test_mode read a few nanoamps at four corners and still passed.** With RESETN high and REF and FB static, the PFD's flip-flops have no defined state at DC, and the operating point held DN on, so the forced UP current cancelled at CP_OUT and both sides compared two leakages. The testbench now holds RESETN low, as a tester would, so that only TM_UP and TM_DN set the drives, and it voids the comparison (error_pct = 100) when a pumping current is below 1 uA.
+- **test_mode read a few nanoamps at four corners and still passed.** With RESETN high and REF and FB static, the PFD's flip-flops have no defined state at DC, and the operating point held DN on, so the forced UP current cancelled at CP_OUT and both sides compared two leakages. The pumping side then held RESETN low, so that only TM_UP and TM_DN set the drives, and the testbench voids the comparison (error_pct = 100) when a pumping current is below 1 uA.
+- **test_mode's pumping side rested on the unqualified test pins.** Once TM_UP and TM_DN act only with TM_MEAS high, a pumping side held in reset reads leakage and the comparison is void. The pumping side now starts with RESETN low, raises it at 500 ns and at 1 us takes one REF edge with FB low (UP) or one FB edge with REF low (DN), with CP_OUT held at 0.35 V. It prints the set output as a share of VDD (pumping_set_frac) and the other output (pumping_stray_frac). The forced side runs as before. test_current reads 0.00005% to 0.011% over the corners.
+- **pfd_timing's force figures rested on the same pins.** force_up_frac read UP with TM_UP high and TM_MEAS low, and the pumping currents came from TM_UP and TM_DN. The forced levels are now read in test mode. tm_up_idle_frac and tm_dn_idle_frac read the outputs with a pin high and TM_MEAS low (at most 1.7e-5 of VDD), and the pumping currents come from the REF edge at 8.2 us with FB held low and from the FB edge at 8.74 us with REF low.
+- **pump_start read its current mostly above the output range.** The average ran from 300 ns to 1.3 us, while CP_OUT rose from about 0.1 V to 0.78 to 0.89 V, where the replica's drain follows CP_OUT. The average now runs while CP_OUT rises from 0.15 to 0.3 V. 20 uA into C2 raises CP_OUT by about 1.7 V/us, so the window lasts 128 to 166 ns, and it opens 120 to 183 ns after the supply ramp ends, with VBP moving by at most 1.7 mV across it (waveforms read at every corner). The lower level keeps part of the floor device's range (below 0.2 V) in the window. pump_start.up_ua is 18.67 to 20.27 uA over the corners, against 19.24 to 21.37 uA with the old window.
+- **RESETN high from time zero leaves the PFD metastable.** test_pins_idle with RESETN high from the start held UP and DN at VDD for the whole run and read -6.95 nA at typical and -123.6 nA at slow -40 C, against 10 pA and 4.7 pA from a release. Every testbench whose figure depends on an idle PFD starts from RESETN low: pump_charge, charge_mismatch, charge_settled and charge_settled_filter release it at 200 ns, pfd_timing at 900 ns, the path testbenches after 12 carrier cycles, test_mode's pumping side at 500 ns and test_pins_idle at 200 ns. test_mode's forced side keeps RESETN high from time zero, as a tester does, which is safe because TM_MEAS holds both flip-flops in reset.
+- **test_pins_idle found no operating point at slow -40 C with the test pins unqualified.** The planted fault tests/faults/pfd_force_unqualified.patch takes the pins straight to the NORs again. With both sources on CP_OUT, gmin and source stepping failed at that corner and the run gave no figure, which is no catch. The testbench now carries the same `.nodeset` guesses as test_mode, and a patched copy reads 6.95, 123.6, 66.0, 43.2 and 74.7 nA (typical, slow -40 C, slow 85 C, fast -40 C, fast 85 C) against the 0.43 nA limit.
+- **pump_dc did not show the IBIAS pin.** It now prints V(IBIAS) at 0.35 V output with 10 uA of bias (0.455 to 0.608 V over the corners, 183 to 227 mV above VBN), and the UP and DN currents at 9, 10 and 11 uA of bias with their sensitivity in percent of current per percent of bias (0.958 to 0.972).
 
 - **The path check could not see a ring that stopped.** It compared only the periods between PO edges that were there, and its count of left-out periods compared two sums that are always equal. A record whose PO stops at 200 ns gave no error. The check now expects every period that ends at least one carrier cycle before the record does, and counts each one missing and each reload that never came. The same record now gives 25 errors, and the eleven CI records still give none.
 - **The compare testbenches could not load the macro file.** The counters' cosimulation model in it needs a delay that only the path testbenches set, so pump_charge and test_mode failed on an undefined parameter. PFD, test switches, pump and follower now form their own level, spice/charge_path.spice, which the macro and those testbenches include.
