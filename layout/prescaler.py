@@ -16,6 +16,10 @@ STAGES = [
 ]
 MODULUS_STAGE = 2
 SWITCH = (1.3, 2)
+# Keeper select (gate DIV5) and keeper (gate n3) in series, one finger each, in
+# the free slot of the stage after the modulus stage
+KEEPER = (0.6, 2)
+KEEPER_STAGE = 3
 BUFFER = [{"pmos": (0.3, 1), "nmos": (0.2, 1)}, {"pmos": (0.6, 1), "nmos": (0.4, 1)}]
 
 # Layers
@@ -27,6 +31,7 @@ METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
+METAL3 = (30, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 
@@ -245,6 +250,33 @@ for index, stage in enumerate(STAGES):
         via(switch_x, Y_SWITCH, "GatPoly", "Metal2")
         box(METAL1, switch_x - 0.225, Y_SWITCH - 0.105, switch_x + 0.225, Y_SWITCH + 0.105)
 
+    # Hold n2 low in the decision half period of divide-by-5: the select's drain
+    # on n2, the keeper's source on this stage's footer node, gates from below
+    if index == KEEPER_STAGE:
+        assert len(footer.columns) == 3
+        keeper = Device("nmos", KEEPER, origin)
+        keeper.jog(0, previous)
+
+        # Lengthen the unconnected middle contact to the Metal1 minimum area
+        keeper.to_y(1, 0.3)
+        keeper.to_y(2, NMOS_JOG[1])
+        box(METAL1, keeper.x(2) - WIRE / 2, NMOS_JOG[0], footer.x(1), NMOS_JOG[1])
+        select, hold = keeper.fingers
+        select_x, hold_x = select.center().x, hold.center().x
+        y_select, y_hold = keeper.active.bottom - 0.3, keeper.active.bottom - 0.8
+        for finger, y in ((select, y_select), (hold, y_hold)):
+            box(POLY, finger.left, y, finger.right, finger.bottom)
+            box(POLY, finger.center().x - 0.15, y - 0.15, finger.center().x + 0.15, y + 0.15)
+            box(METAL1, finger.center().x - 0.225, y - 0.105, finger.center().x + 0.225, y + 0.105)
+        via(select_x, y_select, "GatPoly", "Metal3")
+        box(METAL2, select_x - 0.25, y_select - 0.15, select_x + 0.25, y_select + 0.15)
+
+        # Feed n3 back on Metal2 under the stage, from its strap carried down
+        via(hold_x, y_hold, "GatPoly", "Metal2")
+        box(METAL2, hold_x - 0.15, y_hold - WIRE / 2, out, y_hold + WIRE / 2)
+        strap(out, y_hold - 0.105, bottom)
+        via(out, y_hold)
+
     straps.append(out)
     previous = out
 
@@ -276,8 +308,12 @@ via(x_return, Y_DATA)
 # Draw the clock spine
 box(METAL2, 0, Y_CK - 0.14, max(clock_contacts) + 0.145, Y_CK + 0.14)
 
-# Bring DIV5 to the top edge
+# Bring DIV5 to the top edge, and down to the keeper's select on Metal3, which
+# crosses only n2's input wire to stage 3, two metals below
 box(METAL2, switch_x - WIRE / 2, Y_SWITCH, switch_x + WIRE / 2, RAIL_P[1] + 0.3)
+box(METAL2, min(switch_x, select_x) - 0.15, RAIL_P[1], max(switch_x, select_x) + 0.15, RAIL_P[1] + 0.3)
+via(select_x, RAIL_P[1] + 0.15, "Metal2", "Metal3")
+box(METAL3, select_x - WIRE / 2, y_select, select_x + WIRE / 2, RAIL_P[1] + 0.15)
 
 # Draw the rails and tap the well
 box(METAL1, 0, RAIL_P[0], width, RAIL_P[1])

@@ -31,31 +31,43 @@ def logic(edges, start_high=False):
     return synthetic.logic(edges, VDD, start_high, RAMP)
 
 
-def record(path, po=GOOD_PO, plan=PLAN, ripples=(150, 180, 250, 200, 170, 160), drop=None, divide_by_4=True):
+def record(path, po=GOOD_PO, plan=PLAN, ripples=(150, 180, 250, 200, 170, 160), drop=None, divide_by_4=True,
+           dips=(), divide_by_5=True, glitches=()):
     """A run with a 1 ns carrier (rising at whole ns), PO rising at the given times,
     a decision 30 ps into each divide-by-4 high phase and the ripple's end at the
     given delays (ps). n3 falls linearly over 100 ps, so it reaches 10% of VDD 90 ps
     after it starts. One more decision in the divide-by-5 segment ends 1.2 ns late
     and must be left out of the ripple. Without divide_by_4, the ring node
-    stops before the divide-by-4 segment."""
+    stops before the divide-by-4 segment. Each dip (ns, level) pulls n3 down to
+    level for an instant, and one at 16.3 ns adds a divide-by-5 decision at 16.03 ns.
+    Without divide_by_5, n1 never falls in the divide-by-5 segment. Each glitch (ns)
+    flips n1 for 30 ps."""
     clock = []
     for cycle in range(1, int(STOP / NS)):
         clock += [cycle * NS - RAMP / 2, (cycle + 0.45) * NS - RAMP / 2]
     decisions = [moment + 30 * PS for moment in DIV4_CLOCKS] + [21 * NS + 30 * PS]
+    if any(abs(moment - 16.3) < 1e-6 for moment, _ in dips):
+        decisions.append(16 * NS + 30 * PS)
     ends = [moment + delay * PS for moment, delay in zip(DIV4_CLOCKS, ripples)] + [21 * NS + 1200 * PS]
     if drop is not None:
         del ends[drop]
     if not divide_by_4:
         decisions, ends = decisions[-1:], ends[-1:]
+    if not divide_by_5:
+        decisions, ends = decisions[:-1], ends[:-1]
     nnext = [(0.0, VDD)]
     for end in sorted(ends):
         start = end - 90 * PS
         nnext += [(start, VDD), (start + 100 * PS, 0.0), (start + NS, 0.0), (start + NS + RAMP, VDD)]
+    for moment, level in dips:
+        nnext += [(moment * NS - 100 * PS, VDD), (moment * NS, level), (moment * NS + 100 * PS, VDD)]
+    nnext.sort()
     signals = {
         "ck": logic(clock),
         "po": logic([edge for rise in po for edge in (rise - RAMP / 2, rise + NS)]),
         "d": logic([moment - RAMP / 2 for moment in plan]),
-        "nprev": logic([edge for moment in sorted(decisions) for edge in (moment - RAMP / 2, moment + 2 * NS)],
+        "nprev": logic(sorted([edge for moment in decisions for edge in (moment - RAMP / 2, moment + 2 * NS)]
+                              + [edge for moment in glitches for edge in (moment * NS, moment * NS + 30 * PS)]),
                        start_high=True),
         "nnext": nnext,
     }
@@ -90,6 +102,40 @@ class Counting(unittest.TestCase):
         self.assertEqual(figures["errors"], 0)
         self.assertAlmostEqual(figures["ripple_ps"], 250.0, delta=0.5)
         self.assertAlmostEqual(figures["ripple_margin_ps"], 100.0, delta=0.5)
+        self.assertAlmostEqual(figures["hold_pct"], 100.0, delta=0.1)
+
+    def test_hold_is_the_lowest_n3_after_a_divide_by_5_decision(self):
+        record(self.folder / "count_a.dat", dips=[(21.6, 0.62)])
+        code, figures = run(self.folder)
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["errors"], 0)
+        self.assertAlmostEqual(figures["hold_pct"], 62.0, delta=0.1)
+
+    def test_lowest_hold_in_either_order(self):
+        for dips in ([(16.3, 0.7), (21.3, 0.5)], [(16.3, 0.5), (21.3, 0.7)]):
+            with self.subTest(dips=dips):
+                record(self.folder / "count_a.dat", dips=dips)
+                self.assertAlmostEqual(run(self.folder)[1]["hold_pct"], 50.0, delta=0.1)
+
+    def test_glitch_of_n1_is_no_decision(self):
+        # n1 dips for 30 ps at 26.5 ns, and n3 dips in that cycle too
+        record(self.folder / "count_a.dat", glitches=[26.5], dips=[(26.7, 0.2)])
+        code, figures = run(self.folder)
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["errors"], 0)
+        self.assertAlmostEqual(figures["hold_pct"], 100.0, delta=0.1)
+
+    def test_n1_bump_across_a_carrier_rise_is_no_decision(self):
+        # n1, low after the decision at 21.03 ns, rises past mid-rail just before the carrier
+        # rises at 22 ns and falls back just after it, while n3 falls for the next stage
+        record(self.folder / "count_a.dat", glitches=[21.98])
+        self.assertAlmostEqual(run(self.folder)[1]["hold_pct"], 100.0, delta=0.1)
+
+    def test_dips_outside_the_hold_window(self):
+        # one in the low phase before the decision's carrier rise, one after the next rise has begun,
+        # and one in a divide-by-4 decision's cycle
+        record(self.folder / "count_a.dat", dips=[(20.8, 0.3), (22.1, 0.3), (47.5, 0.3)])
+        self.assertAlmostEqual(run(self.folder)[1]["hold_pct"], 100.0, delta=0.1)
 
     def test_po_next_to_a_rising_carrier_edge(self):
         # at slow corners the buffered PO lands within a few ps of a carrier rise,
@@ -193,6 +239,13 @@ class BadInput(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertEqual(figures["errors"], 0)
         self.assertNotIn("ripple_ps", figures)
+
+    def test_correct_count_without_a_hold(self):
+        record(self.folder / "count_a.dat", divide_by_5=False)
+        code, figures = run(self.folder)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures["errors"], 0)
+        self.assertNotIn("hold_pct", figures)
 
     def test_one_bad_record_among_good_ones(self):
         record(self.folder / "count_a.dat")

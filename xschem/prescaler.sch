@@ -165,6 +165,19 @@ C {sg13g2_pr/cap_cpara.sym} 1400 -240 0 0 {name=CWH model=cparasitic C=0.5f spic
 C {lab_pin.sym} 1400 -270 0 1 {name=l95 lab=h2}
 C {lab_pin.sym} 1400 -210 0 1 {name=l96 lab=VSS}
 T {wire estimate} 1420 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 420 0 0 {name=MKS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 390 0 1 {name=l119 lab=n2}
+C {lab_pin.sym} 1140 450 0 1 {name=l120 lab=k2}
+C {lab_pin.sym} 1100 420 0 0 {name=l121 lab=DIV5}
+C {lab_pin.sym} 1140 420 0 1 {name=l122 lab=VSS}
+T {keeper select, on in divide-by-5 only. Drain on n2, so divide-by-4 sees one small junction} 1210 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 540 0 0 {name=MK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 510 0 1 {name=l123 lab=k2}
+C {lab_pin.sym} 1140 570 0 1 {name=l124 lab=f3}
+C {lab_pin.sym} 1100 540 0 0 {name=l125 lab=n3}
+C {lab_pin.sym} 1140 540 0 1 {name=l126 lab=VSS}
+T {keeper, minimum contacted width. Holds n2 low while n3 is high and CK is high (f3 grounded), so h2's charge
+can't lift n2 in the decision half period. Off while CK is low, so it never fights the n2 rise} 1210 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -120 0 0 {name=MBP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -150 0 1 {name=l97 lab=VDDA}
 C {lab_pin.sym} 2920 -90 0 1 {name=l98 lab=po_b}

@@ -1,5 +1,6 @@
 """Prescaler period count"""
 
+import bisect
 import glob
 import os
 import sys
@@ -37,19 +38,36 @@ def plan_segments(time, plan, clock_edges, vdd):
     return segments
 
 
+def lowest_between(time, values, start, stop):
+    """Lowest sample of values at or after start and at or before stop."""
+    first = bisect.bisect_left(time, start)
+    last = bisect.bisect_right(time, stop)
+    return min(values[first:last]) if last > first else None
+
+
 def count_run(columns, vdd):
-    """Errors and worst divide-by-4 ripple (s) of one run."""
+    """Errors, divide-by-4 ripples (s) and divide-by-5 holds (V) of one run.
+
+    A hold is the lowest n(m+1) from the carrier rise of a divide-by-5
+    decision until the next carrier rise reaches 10% of VDD, before any
+    footer conducts. n(m+1) must stay high all that time. A fall of n(m-1)
+    counts as a decision only if n(m-1) stayed above mid-rail since the
+    carrier last fell and stays below it until the carrier falls again.
+    """
     time = columns["time"]
     clock_edges = edges.crossings(time, columns["ck"], vdd / 2, "rise")
+    clock_starts = edges.crossings(time, columns["ck"], 0.1 * vdd, "rise")
     # PO rises a little after a carrier rising edge at slow corners, so periods
     # are counted on the falling edges, which launch PO and lie clear of it
     clock_falls = edges.crossings(time, columns["ck"], vdd / 2, "fall")
     po_edges = edges.crossings(time, columns["po"], vdd / 2, "rise")
     decisions = edges.crossings(time, columns["nprev"], vdd / 2, "fall")
+    returns = edges.crossings(time, columns["nprev"], vdd / 2, "rise")
     ripple_ends = edges.crossings(time, columns["nnext"], 0.1 * vdd, "fall")
 
     errors = 0
     ripples = []
+    holds = []
     for start, stop, modulus in plan_segments(time, columns["d"], clock_edges, vdd):
         expected = edges.count_between(clock_edges, start, stop) // modulus
         launches = [edge for edge in po_edges if start <= edge < stop]
@@ -61,6 +79,26 @@ def count_run(columns, vdd):
                 continue
             if edges.count_between(clock_falls, launch, following) != modulus:
                 errors += 1
+
+        # every decision after the first launch of a divide-by-5 segment is a divide-by-5 one,
+        # and a window that the record cuts is left out
+        if modulus == 5 and launches:
+            closing = edges.first_after(po_edges, launches[-1])
+            window_end = closing if closing is not None else time[-1]
+            for decision in decisions:
+                if not launches[0] < decision < window_end:
+                    continue
+                clock = edges.last_before(clock_edges, decision)
+                end = edges.first_after(clock_starts, decision)
+                if clock is None or end is None:
+                    continue
+                risen = edges.last_before(returns, decision)
+                back = edges.first_after(returns, decision)
+                if risen is not None and risen > edges.last_before(clock_falls, decision):
+                    continue
+                if back is not None and back < edges.first_after(clock_falls, decision):
+                    continue
+                holds.append(lowest_between(time, columns["nnext"], clock, end))
 
         # every decision after the first launch of a divide-by-4 segment is a divide-by-4 one
         if modulus == 4 and launches:
@@ -77,7 +115,7 @@ def count_run(columns, vdd):
                     errors += 1
                     continue
                 ripples.append(end - clock)
-    return errors, ripples
+    return errors, ripples, holds
 
 
 def main():
@@ -94,29 +132,42 @@ def main():
 
     total_errors = 0
     worst = None
+    hold = None
     for path in paths:
         try:
             columns = edges.read_columns(path)
             missing = [name for name in COLUMNS if name not in columns]
             if missing:
                 raise ValueError(f"{path}: missing columns {', '.join(missing)}")
-            errors, ripples = count_run(columns, vdd)
+            errors, ripples, holds = count_run(columns, vdd)
         except (OSError, ValueError, PlanError) as problem:
             print(f"prescaler_count: {problem}", file=sys.stderr)
             return 1
         total_errors += errors
         if ripples:
             worst = max(ripples) if worst is None else max(worst, max(ripples))
+        if holds:
+            hold = min(holds) if hold is None else min(hold, min(holds))
         shown = f"{max(ripples) * 1e12:.1f} ps" if ripples else "none"
-        print(f"{os.path.basename(path)}: {errors} errors, {len(ripples)} divide-by-4 ripples, worst {shown}")
+        held = f"{100 * min(holds) / vdd:.1f}% of VDD" if holds else "none"
+        print(f"{os.path.basename(path)}: {errors} errors, {len(ripples)} divide-by-4 ripples, worst {shown}, "
+              f"{len(holds)} divide-by-5 holds, lowest {held}")
 
     print(f"errors = {total_errors}")
+    missing = []
     if worst is None:
-        print("prescaler_count: no divide-by-4 ripple measured", file=sys.stderr)
-        # A ring that stopped has no ripple to time, and its count already fails
+        missing.append("divide-by-4 ripple")
+    else:
+        print(f"ripple_ps = {worst * 1e12:.2f}")
+        print(f"ripple_margin_ps = {RIPPLE_BUDGET_PS - worst * 1e12:.2f}")
+    if hold is None:
+        missing.append("divide-by-5 hold")
+    else:
+        print(f"hold_pct = {100 * hold / vdd:.2f}")
+    if missing:
+        print(f"prescaler_count: no {' or '.join(missing)} measured", file=sys.stderr)
+        # A ring that stopped has nothing to time, and its count already fails
         return 0 if total_errors else 1
-    print(f"ripple_ps = {worst * 1e12:.2f}")
-    print(f"ripple_margin_ps = {RIPPLE_BUDGET_PS - worst * 1e12:.2f}")
     return 0
 
 
