@@ -45,9 +45,11 @@ PICTURES := $(patsubst layout/%.py,doc/layout_%.png,$(wildcard layout/*.py))
 .PHONY: layout layout-png
 layout: $(LAYOUTS)
 
+# the kit's PCell library writes a fixed file name in the temporary folder while it loads,
+# so each klayout run gets a folder of its own, or parallel runs delete each other's file
 build/gds/%.gds: layout/%.py
-	@mkdir -p $(@D)
-	$(KLAYOUT) -rd output=$@ -r $<
+	@mkdir -p $(@D) build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -rd output=$@ -r $<
 	@test -s $@
 
 # the pump script takes its sizes from the LVS netlist
@@ -57,7 +59,8 @@ build/gds/pump.gds: build/netlist/lvs/pump.spice
 layout-png: $(PICTURES)
 
 doc/layout_%.png: build/gds/%.gds tools/layout_png.py
-	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd width=900 -r tools/layout_png.py
+	@mkdir -p build/tmp/png_$*
+	TMPDIR=$(abspath build/tmp/png_$*) $(KLAYOUT) -rd gds=$< -rd png=$@ -rd width=900 -r tools/layout_png.py
 
 # counters for d_cosim, through ngspice's Verilator script
 COSIM_SOURCES := rtl/swallow_counters.sv rtl/swallow_counters_cosim.sv
@@ -181,3 +184,21 @@ $(VENV)/ok:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet matplotlib
 	touch $@
+
+# lowest and highest correct carrier of the extracted prescaler at each corner, on nominal devices,
+# from a coarse grid and two refinements near each edge; the table is committed, failures too
+RANGE := build/range
+RANGE_SIM = signoff sim signoff/prescaler.toml prescaler_1g --samples 0 -j 1
+
+.PHONY: prescaler-range
+prescaler-range: all layout
+	rm -rf $(RANGE)
+	mkdir -p $(RANGE) runs
+	$(PYTHON) tools/prescaler_range.py grid > $(RANGE)/runs_0.txt
+	for pass in 0 1 2; do \
+	    if [ $$pass -gt 0 ]; then $(PYTHON) tools/prescaler_range.py refine $(RANGE)/*/ > $(RANGE)/runs_$$pass.txt || exit 1; fi; \
+	    awk -v out=$(RANGE)/pass$$pass '{print $$1, $$2, $$3, out "_" NR}' $(RANGE)/runs_$$pass.txt | \
+	        xargs -P $(JOBS) -L 1 sh -c '$(RANGE_SIM) --corner $$0 --at fck=$$2 --at tstep=$$1 --out $$3 || true'; \
+	done
+	$(PYTHON) tools/prescaler_range.py table $(RANGE)/*/ > runs/prescaler_range.md
+	cat runs/prescaler_range.md

@@ -5,6 +5,9 @@ prescaler_1g: divide-by-5 then divide-by-4 at 1000 MHz
 .param tfirst=1n tplan={tfirst+0.3*tck}
 .param cyc_div5=10 cyc_div4=30 cyc_end=54 cyc_stop=60
 
+* longest time step, raised only by the frequency sweep's low carriers
+.param tstep=10p
+
 * supplies
 vdda vdda 0 {vdd}
 vbuf vbuf 0 {vdd}
@@ -35,7 +38,7 @@ rd d_src d 1k
 xdiv5_ff div5_q po_clk d rstb vddd 0 sg13g2_dfrbpq_1
 xdiv5_buf div5 div5_q vddd 0 sg13g2_buf_1
 
-.tran 10p {tfirst+cyc_stop*tck}
+.tran {tstep} {tfirst+cyc_stop*tck}
 
 * power and carrier load over the last divide-by-4 periods
 .meas tran vdda_uw avg par('-1e6*vdd*i(vdda)') from={tplan+(cyc_div4+8)*tck} to={tplan+cyc_end*tck}

@@ -25,6 +25,13 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **The buffered PO edge lands 10 to 50 ps after a carrier rising edge at the slow corners.** Counting carrier rising edges between PO edges gave two false errors at slow, 85 C. Every period count (prescaler benches and the whole-path check) now counts carrier falling edges, which sit about half a period away from PO.
 - **ngspice ran both the `.control` run and the deck's own `.tran`** in a testbench whose control section did not end in `quit`, and the first run's `.meas` failed. A control section next to a `.tran` card now ends with `quit`.
 - **ngspice did not expand `$&state` inside a wrdata file name.** The name is set first with `set name = count_start_{$&state}.dat`.
+- **Divide-by-5 still collapsed to divide-by-4 at the bottom of the band, fast, 1.32 V, 85 C, extracted.** `signoff sim signoff/prescaler.toml prescaler_1g --corner fast_1p32V_85C --at fck=860meg --samples 30` failed samples 12, 14, 17 and 19 with 5 to 6 errors. The waveforms of sample 12 (n1, n2, n3, n4 and h2 written from a rerun of its deck) confirm the mechanism of the first note. When n1 fell in the decision half period, h2 dropped from 1.37 V to 0.33 V and n2 rose to 0.35 V. Nothing held n2 in that CK-high phase, so it stayed near 0.3 V, and n3 sank through MN3 from 1.32 V to 0.81 to 0.88 V before CK fell. In the following low phase n3 floated at about 0.77 V, so MP4 raised n4 to 0.6 to 0.7 V, and n0 fell half a period early. The extracted bump is larger than the schematic's 0.23 V, and CK lifts n2 and h2 by about 0.1 V through the wiring as well. A lower carrier leaves n3 draining longer, which is why 400 to 800 MHz failed on nominal devices.
+- **The fix holds n2 instead of shrinking h2.** A keeper in series with a select device (MK, gate n3, and MKS, gate DIV5, each 0.3/0.13 um) runs from n2 to stage 3's footer node f3. f3 is grounded only while CK is high, so the keeper never fights the rise of n2 while CK is low, and DIV5 turns it off in divide-by-4, where n2 must rise while CK is high. In divide-by-5 it pulls n2 down only until n3 falls. In a sample 12 deck with the keeper added by hand to the extracted netlist, n2 peaked at 0.16 to 0.18 V and n3 stayed above 1.28 V in the decision half period. Cutting MH2 to one 0.65 um finger instead gave no errors in that sample, but n2 still reached 0.29 V and n3 fell to 0.89 V, so it was not taken. Tying the keeper to f3 rather than f2 also lets n2's rise recharge f3 in the next low phase, which takes most of the droop that f3's charge sharing puts on n3 there. With the drawn keeper moved to f2 in sample 12's extracted netlist, hold_pct (below) falls from 94.4% to 79.6%.
+- **Results with the keeper drawn and extracted.** At 860 MHz, fast, 85 C every one of 30 samples divides correctly (`signoff sim signoff/auric_pump.toml prescaler_1g --corner fast_1p32V_85C --at fck=860meg --samples 30`). The worst sample has 80.3 ps of ripple, and the lowest n3 in a divide-by-5 decision cycle (hold_pct) is 92.1 to 96.9% of VDD. Before the fix it was 59.7 to 62.2% in the samples that passed and 56.5 to 58.2% in the four that failed. At 1000 MHz in 30 samples (`signoff sim signoff/prescaler.toml prescaler_1g --corner slow_1p05V_m40C,slow_1p05V_85C --samples 30`) every sample divides correctly and the least ripple margin is 134.4 ps at slow, -40 C and 148.8 ps at slow, 85 C. On nominal devices that is 14 ps less than before, because n3 now carries the keeper's gate and its feedback wire. The prescaler draws about 0.7 uW more (13.9 against 13.3 uW at slow, -40 C, 1000 MHz).
+- **prescaler_count prints hold_pct.** The ripple says nothing about this failure, so the count also reports the lowest n(m+1) from the carrier rise of each divide-by-5 decision until the next carrier rise reaches 10% of VDD, as a share of VDD. The 860 MHz mismatch row prints it beside its error count. In three samples of the old ring n1, while low, crept up to mid-rail just before a carrier rise and fell back after it, and that crossing read as a decision whose window held n3's own fall (hold_pct -6%). A fall of n1 now counts as a decision only if n1 was high since the carrier last fell and stays low until it falls again.
+- **The lowest carriers fail at fast, 85 C.** With the keeper the extracted ring divides correctly from 52 MHz up at fast, 85 C and fails at 44.8 MHz and below, because the floating ring nodes leak away over a half period of about 10 ns. Typical and slow, 85 C fail below about 2 MHz, and both -40 C corners still divide correctly at 1 MHz, the lowest carrier run. The highest correct carrier is 1444 MHz at slow, -40 C, 1556 MHz at slow, 85 C, 2556 MHz at typical and about 3.7 GHz at both fast corners, so 860 to 1000 MHz lies inside the range at every corner. These are nominal devices on the extracted layout, from `make prescaler-range`, and the document Prescaler frequency range holds every run.
+- **prescaler_1g's longest time step is a deck parameter.** tstep is 10 ps unless a run sets it, so the locked rows run as before. The frequency sweep sets a hundredth of the carrier period below 860 MHz. At 100 MHz, fast, 85 C a 40 ps step moved hold_pct from 80.96 to 81.65% and left the count unchanged.
+- **ngspice stopped with 'timestep too small' at one step size.** At 3.162 MHz, typical, a 3163 ps step stopped the run at 8.2 us, while 1000, 1581, 2000 and 3000 ps all ran to the end. The sweep runs such a carrier once more with half the step, and lists every run that gave no figure.
 
 ## Prescaler layout
 
@@ -35,6 +42,8 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **NBL.a inside the PMOS well.** The deck generates nBuLay in an NWell wider than 3 um in both directions, and that thin strip merged with the ntap1's own and failed its width. The script asserts that the well stays under 3 um tall.
 - **Ring inputs came out unequal.** Finger pitches compared as 0.50999 against 0.51, so some stages lost a contact and their input wires differed by 0.51 um. Each gate bar now has one contact, at its first finger, and the five inputs measure 4.17 to 4.18 um.
 - **A stopped ring voided the run instead of failing it.** prescaler_count exited 1 when it found no ripple, so signoff read the run as not measured, which is no catch. It now reports the errors that it counted, and a clean count with no ripple still fails.
+- **The keeper's middle contact failed M1.d, and the n3 via failed M1.b.** The shared diffusion between the keeper and its select connects to nothing, so its contact's Metal1 is drawn 0.6 um long. The via that feeds n3 back on Metal2 left a 0.175 um notch below stage 4's input wire, so n3's strap is carried down and the via sits under the stage.
+- **A fault's build broke on a temporary file.** The kit's PCell library writes via_stack_code_pre.py in the temporary folder while it loads and deletes it after, so signoff's two fault builds, run side by side, removed each other's file and the ring fault's build failed, which counts as no catch. Each klayout run in the Makefile now gets a temporary folder of its own under build/tmp.
 - **Size slips in the ring did not fail the division row.** The count fails only beyond the CK-high window of about 470 ps, and even the modulus switch at 0.15 um gave 440 ps of ripple with no error. The project row prescaler_ripple therefore holds the 350 ps budget in every sample at both slow corners, and the planted circuit fault is a connection slip.
 
 ## Pump layout
