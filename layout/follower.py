@@ -13,7 +13,7 @@ MIRROR_UNIT = (4.0, 2.0, 2)
 MIRROR_DUMMY = (2.0, 2.0, 1)
 MIRROR_ORDER = "ABBA"
 TAIL_ROW = (36.0, 3.0, 6)
-CAP = 36.0
+CAP = 51.0
 
 # Layers
 ACTIV = (1, 0)

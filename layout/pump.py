@@ -49,7 +49,9 @@ BAR_P = (46.4, 46.7)
 RAIL_VDDA = (47.2, 48.4)
 
 # Tracks, listed from the bottom of each channel
-TRACKS_A = ["VBN", "NR", "SD", "V1", "Y", "VCAS", "VBP_DIODE", "IBIAS", "SENSE", "CP_OUT", "TEST", "DUMP",
+# SD runs between SENSE and CP_OUT, which both sit at the output level, because SD jumps from DUMP's
+# level to the output's when DN switches, and its capacitance to any fixed net is charged from CP_OUT.
+TRACKS_A = ["VBN", "NR", "V1", "Y", "VCAS", "VBP_DIODE", "IBIAS", "SENSE", "SD", "CP_OUT", "TEST", "DUMP",
             "TM_MEAS", "measb", "GDD", "GDO"]
 TRACKS_B = ["GUO", "GUD", "TM_MEAS", "measb", "DUMP", "CP_OUT", "SENSE", "Y", "V1", "W", "SU", "PR",
             "VBP_DIODE", "VCAS", "VBP"]

@@ -3,8 +3,11 @@
 `timescale 1ns / 1fs
 
 module compare_model #(
-    parameter real I_UP       = 20e-6,   // A, UP source at the output level
-    parameter real I_DN       = 20e-6,   // A, DN sink at the output level
+    parameter real I_UP       = 20e-6,   // A, UP source at V_REF
+    parameter real I_DN       = 20e-6,   // A, DN sink at V_REF
+    parameter real G_UP       = 0.0,     // A/V, change of the UP source with the output voltage
+    parameter real G_DN       = 0.0,     // A/V, change of the DN sink with the output voltage
+    parameter real V_REF      = 0.35,    // V, output level of I_UP and I_DN
     parameter real T_RESET    = 500e-12, // s, later flip-flop set to both cleared
     parameter real T_SKEW     = 0.0,     // s, DN rising minus UP rising for coincident inputs
     parameter real Q_FIXED_UP = 0.0,     // C added by a compare in which REF leads
@@ -14,6 +17,7 @@ module compare_model #(
     input  logic ref_in,
     input  logic fb_in,
     input  logic resetn,
+    input  real  v_out,                  // V, output level
     output logic up,
     output logic dn,
     output real  charge                  // C delivered to the output since time zero
@@ -33,11 +37,13 @@ module compare_model #(
         charge = 0.0;
     end
 
-    // q(t) = q(t0) + (I_UP up - I_DN dn + I_LEAK) (t - t0), with up and dn constant since t0
+    // q(t) = q(t0) + (i_up up - i_dn dn + I_LEAK) (t - t0), with up, dn and v_out constant since t0
     task automatic advance;
-        real now_s;
+        real now_s, i_up, i_dn;
         now_s = $realtime * 1e-9;
-        charge = charge + (now_s - last_s) * (I_UP * up - I_DN * dn + I_LEAK);
+        i_up = I_UP + G_UP * (v_out - V_REF);
+        i_dn = I_DN + G_DN * (v_out - V_REF);
+        charge = charge + (now_s - last_s) * (i_up * up - i_dn * dn + I_LEAK);
         last_s = now_s;
     endtask
 

@@ -6,6 +6,9 @@ module synth_loop #(
     // compare, as compare_model
     parameter real I_UP       = 20e-6,
     parameter real I_DN       = 20e-6,
+    parameter real G_UP       = 0.0,
+    parameter real G_DN       = 0.0,
+    parameter real V_REF      = 0.35,
     parameter real T_RESET    = 500e-12,
     parameter real T_SKEW     = 0.0,
     parameter real Q_FIXED_UP = 0.0,
@@ -43,15 +46,17 @@ module synth_loop #(
     logic up, dn;
     real charge;
 
+    // Filter state: v_cp on C2, v_zero on C1 behind R1, v_tune on C3 behind R3
+    real v_cp = V_START;
+    real v_zero;
+
     compare_model #(
-        .I_UP(I_UP), .I_DN(I_DN), .T_RESET(T_RESET), .T_SKEW(T_SKEW),
+        .I_UP(I_UP), .I_DN(I_DN), .G_UP(G_UP), .G_DN(G_DN), .V_REF(V_REF), .T_RESET(T_RESET), .T_SKEW(T_SKEW),
         .Q_FIXED_UP(Q_FIXED_UP), .Q_FIXED_DN(Q_FIXED_DN), .I_LEAK(I_LEAK)
     ) compare (
-        .ref_in(ref_in), .fb_in(fb_in), .resetn(1'b1), .up(up), .dn(dn), .charge(charge)
+        .ref_in(ref_in), .fb_in(fb_in), .resetn(1'b1), .v_out(v_cp), .up(up), .dn(dn), .charge(charge)
     );
 
-    // Filter state: v_cp on C2, v_zero on C1 behind R1, v_tune on C3 behind R3
-    real v_cp, v_zero;
     real charge_seen = 0.0;
     real cycles = 0.0;
 

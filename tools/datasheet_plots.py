@@ -110,9 +110,10 @@ def model_figures(out):
 
 def charge(out, doc):
     figures = model_figures(out)
-    names = [name[len("phase_"):-len("_ps")] for name in figures if name.startswith("phase_") and name.endswith("_ps")]
-    if len(names) != 6:
-        raise ValueError(f"the model bench printed {len(names)} compares, not 6")
+    names = [name[len("phase_"):-len("_ps")] for name in figures
+             if name.startswith("phase_") and name.endswith("_0p35_ps")]
+    if len(names) != 12:
+        raise ValueError(f"the model bench printed {len(names)} compares at 0.35 V, not 12")
     figure, (magnitude, error) = plt.subplots(1, 2, figsize=SIZE)
     for sign, marker in [(1, "o"), (-1, "s")]:
         chosen = sorted((abs(figures[f"phase_{name}_ps"]), name) for name in names if figures[f"phase_{name}_ps"] * sign > 0)
@@ -125,6 +126,7 @@ def charge(out, doc):
         ideal = [20e-6 * phase * 1e-9 * 1e15 for phase in phase_ns]
         error.semilogx(phase_ns, [100 * (q - i) / i for q, i in zip(transistor, ideal)], marker=marker, label=f"transistors, {label}")
         error.semilogx(phase_ns, [100 * (q - i) / i for q, i in zip(model, ideal)], marker="x", linestyle="--", label=f"model, {label}")
+    magnitude.set_title("typical, CP_OUT held at 0.35 V", fontsize=9)
     magnitude.set_xlabel("|phase error| (ns)")
     magnitude.set_ylabel("|charge per compare| (fC)")
     magnitude.legend(fontsize=6)

@@ -40,10 +40,10 @@ C {lab_pin.sym} -20 200 0 0 {name=l18 lab=MIR}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l20 lab=VSS}
 T {copy of MNMIR} 80 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CCOMP model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CCOMP model=cap_cmim w=51.0e-6 l=51.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l21 lab=OUT}
 C {lab_pin.sym} 0 430 0 1 {name=l22 lab=VSS}
-T {2 pF compensation on DUMP, unity gain 20 to 36 MHz} 40 390 0 0 0.2 0.2 {}
+T {4 pF on DUMP, unity gain 10 to 19 MHz: DUMP sags half as far in a short UP pulse, so SD takes less from CP_OUT when DN turns on} 40 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 -600 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 700 -630 0 1 {name=l23 lab=OUT}
 C {lab_pin.sym} 700 -570 0 1 {name=l24 lab=VSS}

@@ -53,6 +53,7 @@ module counter_bench;
         .ref_in (ref_clk),
         .fb_in  (fb),
         .resetn (resetn),
+        .v_out  (0.35),
         .up     (up),
         .dn     (dn),
         .charge (charge)

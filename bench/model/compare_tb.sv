@@ -5,6 +5,9 @@
 module compare_tb #(
     parameter real I_UP       = 20e-6,
     parameter real I_DN       = 20e-6,
+    parameter real G_UP       = 0.0,
+    parameter real G_DN       = 0.0,
+    parameter real V_REF      = 0.35,
     parameter real T_RESET    = 500e-12,
     parameter real T_SKEW     = 0.0,
     parameter real Q_FIXED_UP = 0.0,
@@ -18,17 +21,18 @@ module compare_tb #(
     logic resetn = 1'b0;
     logic up, dn;
     real charge;
+    real v_out = V_REF;
 
     compare_model #(
-        .I_UP(I_UP), .I_DN(I_DN), .T_RESET(T_RESET), .T_SKEW(T_SKEW),
+        .I_UP(I_UP), .I_DN(I_DN), .G_UP(G_UP), .G_DN(G_DN), .V_REF(V_REF), .T_RESET(T_RESET), .T_SKEW(T_SKEW),
         .Q_FIXED_UP(Q_FIXED_UP), .Q_FIXED_DN(Q_FIXED_DN), .I_LEAK(I_LEAK)
     ) dut (
-        .ref_in(ref_in), .fb_in(fb_in), .resetn(resetn), .up(up), .dn(dn), .charge(charge)
+        .ref_in(ref_in), .fb_in(fb_in), .resetn(resetn), .v_out(v_out), .up(up), .dn(dn), .charge(charge)
     );
 
     string stimulus;
     integer file, fields, index;
-    real ref_ns, fb_ns, start_ns, stop_ns, first_ns, charge_start;
+    real ref_ns, fb_ns, start_ns, stop_ns, level, first_ns, charge_start;
 
     // Release the reset, then give each compare its own window
     initial begin
@@ -40,14 +44,15 @@ module compare_tb #(
         resetn = 1'b1;
         index = 0;
         while (!$feof(file)) begin
-            fields = $fscanf(file, "%f %f %f %f\n", ref_ns, fb_ns, start_ns, stop_ns);
-            if (fields != 4) $fatal(1, "%0s: compare %0d has %0d fields", stimulus, index + 1, fields);
+            fields = $fscanf(file, "%f %f %f %f %f\n", ref_ns, fb_ns, start_ns, stop_ns, level);
+            if (fields != 5) $fatal(1, "%0s: compare %0d has %0d fields", stimulus, index + 1, fields);
             if (start_ns < $realtime) $fatal(1, "%0s: compare %0d starts in the past", stimulus, index + 1);
             index = index + 1;
 
-            // Open the window
+            // Set the output level, then open the window
             #(start_ns - $realtime);
             dut.advance();
+            v_out = level;
             charge_start = charge;
 
             // Apply the earlier edge, then the later one

@@ -5,6 +5,9 @@
 module hop_tb #(
     parameter real I_UP       = 20e-6,
     parameter real I_DN       = 20e-6,
+    parameter real G_UP       = 0.0,
+    parameter real G_DN       = 0.0,
+    parameter real V_REF      = 0.35,
     parameter real T_RESET    = 500e-12,
     parameter real T_SKEW     = 0.0,
     parameter real Q_FIXED_UP = 0.0,
@@ -20,7 +23,7 @@ module hop_tb #(
     real vco_hz, v_tune;
 
     synth_loop #(
-        .I_UP(I_UP), .I_DN(I_DN), .T_RESET(T_RESET), .T_SKEW(T_SKEW),
+        .I_UP(I_UP), .I_DN(I_DN), .G_UP(G_UP), .G_DN(G_DN), .V_REF(V_REF), .T_RESET(T_RESET), .T_SKEW(T_SKEW),
         .Q_FIXED_UP(Q_FIXED_UP), .Q_FIXED_DN(Q_FIXED_DN), .I_LEAK(I_LEAK)
     ) loop (
         .modulus(modulus), .vco_hz(vco_hz), .v_tune(v_tune)

@@ -1,34 +1,35 @@
 #!/usr/bin/env python3
 """Model bench against the charge path"""
 
+import argparse
 import math
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 PUMP_CURRENT = 20e-6
-OUTPUT_LEVEL = 0.35
+REFERENCE_LEVEL = 0.35
+LEVELS = (0.3, 0.35, 0.4)
 
-# Compares: name, phase error in ns (positive when REF leads), earlier edge in ns.
-# Each is given 300 ns after its later edge to settle, and REF and FB fall after the window.
-COMPARES = [
-    ("p500ps", 0.5, 300.0),
-    ("m500ps", -0.5, 800.0),
-    ("p5ns", 5.0, 1300.0),
-    ("m5ns", -5.0, 1800.0),
-    ("p200ns", 200.0, 2300.0),
-    ("m200ns", -200.0, 3000.0),
-]
-RESET_NS = 200.0
-SETTLE_NS = 300.0
-FALL_NS = 350.0
+# Judged compares, phase error in ns (positive when REF leads), run at every level
+JUDGED_NS = (1.0, -1.0, 2.0, -2.0, 5.0, -5.0, 20.0, -20.0, 200.0, -200.0)
+
+# Parameter compares at the reference level: in step for the PFD's delays, +-500 ps for the fixed charges
+STEP = "step"
+PARAMETER_NS = (0.0, 0.5, -0.5)
+
+# Times in ns. RESETN is low until RESET_NS, so every deck starts with the PFD idle.
+RESET_NS = 50.0
+FIRST_NS = 100.0
+SETTLE_NS = 80.0
+FALL_NS = 85.0
+SLOT_NS = 100.0
 EDGE_NS = 0.2
-CURRENT_WINDOW_NS = (50.0, 150.0)
-LEAK_WINDOW_NS = (3700.0, 4000.0)
-STOP_NS = 4000.0
+MODEL_SLOT_NS = 1000.0
 
 # Hop of the loop model
 CHANNEL = 915
@@ -37,6 +38,28 @@ STOP_US = 1000.0
 BAND_HZ = 10e3
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def level_tag(level):
+    return f"{level:.2f}".replace(".", "p")
+
+
+def compare_name(phase_ns):
+    """p5ns for REF 5 ns ahead, m500ps for FB 500 ps ahead, step for none."""
+    if phase_ns == 0:
+        return STEP
+    sign = "p" if phase_ns > 0 else "m"
+    size = abs(phase_ns)
+    return f"{sign}{size:g}ns" if size >= 1 else f"{sign}{size * 1e3:g}ps"
+
+
+def schedule(phases_ns):
+    """Name, phase and earlier edge (ns) of each compare, one after another."""
+    compares, start = [], FIRST_NS
+    for phase in phases_ns:
+        compares.append((compare_name(phase), phase, start))
+        start += abs(phase) + SLOT_NS
+    return compares
 
 
 def edges_of(phase_ns, start_ns):
@@ -62,17 +85,18 @@ def pwl(edges):
     return "\n+ ".join(points)
 
 
-def deck(header, netlist):
-    """The transistor deck: the six compares, the pumping currents and the idle leakage."""
+def compare_deck(header, netlist, level, compares):
+    """Compares of the charge path with CP_OUT held at level. The in-step compare gives the PFD's delays."""
     ref_edges, fb_edges = [], []
-    for name, phase, start in COMPARES:
+    for name, phase, start in compares:
         ref, fb = edges_of(phase, start)
         fall = max(ref, fb) + FALL_NS
         ref_edges += [ref, fall]
         fb_edges += [fb, fall]
+    stop = max(ref_edges) + 10.0
 
     lines = [
-        "model bench: compares of the charge path at 0.35 V",
+        f"model bench: compares of the charge path at {level:g} V",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/spice/charge_path.spice",
@@ -92,49 +116,78 @@ def deck(header, netlist):
         "ctest_pad TEST 0 1p",
         "rtest_pad TEST 0 10meg",
         "xdut VDDA VDDD 0 REF FB IBIAS RESETN TM_UP TM_DN TM_MEAS CP_OUT TEST charge_path",
-        f"vprobe CP_OUT 0 {OUTPUT_LEVEL}",
+        f"vprobe CP_OUT 0 {level:g}",
         "",
         ".save i(vprobe) v(xdut.ref_b) v(xdut.fb_b) v(xdut.up) v(xdut.dn)",
-        f".tran 50p {STOP_NS:g}n 0 200p",
+        f".tran 50p {stop:g}n 0 200p",
         "",
     ]
     # Times are measured as differences, because ngspice prints 6 digits and an absolute time at 1 us would keep 10 ps
     half = "val={vdd/2}"
-    for index, (name, phase, start) in enumerate(COMPARES, start=1):
+    for index, (name, phase, start) in enumerate(compares, start=1):
         begin, end = window_of(phase, start)
         lines += [
             f".meas tran ref_{name} when v(xdut.ref_b)={{vdd/2}} rise={index}",
             f".meas tran phase_{name} trig v(xdut.ref_b) {half} rise={index} targ v(xdut.fb_b) {half} rise={index}",
-            f".meas tran q_{name} integ i(vprobe) from={begin:g}n to={end:g}n",
         ]
-        if abs(phase) < 10:
+        if name == STEP:
             after = f"td={begin:g}n"
-            later = "dn" if phase > 0 else "up"
             lines += [
-                f".meas tran up_delay_{name} trig v(xdut.ref_b) {half} rise=1 {after} "
-                f"targ v(xdut.up) {half} rise=1 {after}",
-                f".meas tran dn_delay_{name} trig v(xdut.fb_b) {half} rise=1 {after} "
-                f"targ v(xdut.dn) {half} rise=1 {after}",
-                f".meas tran width_{name} trig v(xdut.{later}) {half} rise=1 {after} "
-                f"targ v(xdut.{later}) {half} fall=1 {after}",
+                f".meas tran up_delay trig v(xdut.ref_b) {half} rise=1 {after} targ v(xdut.up) {half} rise=1 {after}",
+                f".meas tran dn_delay trig v(xdut.fb_b) {half} rise=1 {after} targ v(xdut.dn) {half} rise=1 {after}",
+                f".meas tran up_width trig v(xdut.up) {half} rise=1 {after} targ v(xdut.up) {half} fall=1 {after}",
+                f".meas tran dn_width trig v(xdut.dn) {half} rise=1 {after} targ v(xdut.dn) {half} fall=1 {after}",
             ]
-        elif phase > 0:
-            lines.append(f".meas tran i_up avg i(vprobe) from={start + CURRENT_WINDOW_NS[0]:g}n "
-                         f"to={start + CURRENT_WINDOW_NS[1]:g}n")
         else:
-            lines.append(f".meas tran i_dn avg i(vprobe) from={start + CURRENT_WINDOW_NS[0]:g}n "
-                         f"to={start + CURRENT_WINDOW_NS[1]:g}n")
-    lines += [f".meas tran i_leak avg i(vprobe) from={LEAK_WINDOW_NS[0]:g}n to={LEAK_WINDOW_NS[1]:g}n", "", ".end", ""]
+            lines.append(f".meas tran q_{name} integ i(vprobe) from={begin:g}n to={end:g}n")
+    lines += ["", ".end", ""]
     return "\n".join(lines)
 
 
-def expected_measures():
-    names = ["i_up", "i_dn", "i_leak"]
-    for name, phase, _ in COMPARES:
-        names += [f"ref_{name}", f"phase_{name}", f"q_{name}"]
-        if abs(phase) < 10:
-            names += [f"up_delay_{name}", f"dn_delay_{name}", f"width_{name}"]
+def compare_measures(compares):
+    names = []
+    for name, _, _ in compares:
+        names += [f"ref_{name}", f"phase_{name}"]
+        names += ["up_delay", "dn_delay", "up_width", "dn_width"] if name == STEP else [f"q_{name}"]
     return names
+
+
+def dc_deck(header, netlist):
+    """The pump with the follower on DUMP, its steering gates held at the rails: UP alone, DN alone, then idle."""
+    sweep = f"dc vcp {LEVELS[0]:g} {LEVELS[-1]:g} {LEVELS[1] - LEVELS[0]:g}"
+    lines = [
+        "model bench: DC currents of the pump",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "vdda VDDA 0 {vdd}",
+        "ibias VDDA IBIAS 10u",
+        ".param upon=1 dnon=0",
+        "vguo GUO 0 {vdd*(1-upon)}",
+        "vgud GUD 0 {vdd*upon}",
+        "vgdo GDO 0 {vdd*dnon}",
+        "vgdd GDD 0 {vdd*(1-dnon)}",
+        f"vcp CP_OUT 0 {REFERENCE_LEVEL:g}",
+        f"vtest TEST 0 {REFERENCE_LEVEL:g}",
+        "vtm_meas TM_MEAS 0 0",
+        "xpump VDDA 0 IBIAS TM_MEAS GUO GUD GDO GDD SU SD CP_OUT TEST DUMP VBP VBP VBN pump",
+        "xfollower VDDA 0 CP_OUT DUMP DUMP VBP follower",
+        "",
+        ".control",
+        "* UP alone on the output",
+        sweep,
+    ]
+    lines += [f"meas dc i_up_{level_tag(level)} find i(vcp) at={level:g}" for level in LEVELS]
+    lines += ["", "* DN alone on the output", "alterparam upon=0", "alterparam dnon=1", "reset", sweep]
+    lines += [f"meas dc i_dn_{level_tag(level)} find i(vcp) at={level:g}" for level in LEVELS]
+    lines += ["", "* Both on DUMP", "alterparam dnon=0", "reset", sweep,
+              f"meas dc i_leak find i(vcp) at={REFERENCE_LEVEL:g}", "quit", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def dc_measures():
+    return ([f"i_up_{level_tag(level)}" for level in LEVELS] + [f"i_dn_{level_tag(level)}" for level in LEVELS]
+            + ["i_leak"])
 
 
 def parse_measures(text, names):
@@ -154,40 +207,73 @@ def parse_measures(text, names):
     return values
 
 
-def take_parameters(measures):
-    """Model parameters and the transistors' compares from the measures, in SI units.
+def current_parameters(dc):
+    """Source and sink at the reference level and their slopes with the output, from the DC run.
 
-    The reset delay is the width of the later pulse, and the skew is the PFD's
-    FB-to-DN delay less its REF-to-UP delay, each averaged over the four short
-    compares.
+    The slope is the chord from the lowest to the highest level. The sink's
+    measured current flows out of CP_OUT, so its sign is turned.
     """
-    compares, widths, skews = [], [], []
-    for name, phase, start in COMPARES:
-        ref, measured = measures[f"ref_{name}"], measures[f"phase_{name}"]
-        begin, end = window_of(phase, start)
-        if (measured > 0) != (phase > 0) or abs(measured * 1e9 - phase) > 0.2 * abs(phase):
-            raise ValueError(f"compare {name}: phase error {measured * 1e9:.3f} ns at the PFD pins")
-        compares.append({"name": name, "ref": ref, "fb": ref + measured, "phase": measured, "start": begin * 1e-9,
-                         "stop": end * 1e-9, "charge": measures[f"q_{name}"]})
-        if abs(phase) < 10:
-            widths.append(measures[f"width_{name}"])
-            skews.append(measures[f"dn_delay_{name}"] - measures[f"up_delay_{name}"])
-    parameters = {
-        "I_UP": measures["i_up"],
-        "I_DN": -measures["i_dn"],
-        "T_RESET": sum(widths) / len(widths),
-        "T_SKEW": sum(skews) / len(skews),
-        "I_LEAK": measures["i_leak"],
+    low, high = LEVELS[0], LEVELS[-1]
+    up = {level: dc[f"i_up_{level_tag(level)}"] for level in LEVELS}
+    dn = {level: -dc[f"i_dn_{level_tag(level)}"] for level in LEVELS}
+    if min(up.values()) <= 0 or min(dn.values()) <= 0:
+        raise ValueError(f"pumping currents not positive: UP {up}, DN {dn}")
+    return {
+        "I_UP": up[REFERENCE_LEVEL],
+        "I_DN": dn[REFERENCE_LEVEL],
+        "G_UP": (up[high] - up[low]) / (high - low),
+        "G_DN": (dn[high] - dn[low]) / (high - low),
+        "V_REF": REFERENCE_LEVEL,
+        "I_LEAK": dc["i_leak"],
     }
-    if parameters["I_UP"] <= 0 or parameters["I_DN"] <= 0 or parameters["T_RESET"] <= 0:
-        raise ValueError(f"pumping currents or reset delay not positive: {parameters}")
-    return parameters, compares
+
+
+def pfd_parameters(measures):
+    """Reset delay and skew from the in-step compare.
+
+    The skew is the FB-to-DN delay less the REF-to-UP delay. The reset delay
+    is the width of the pulse that rose later, which is the time from the
+    later flip-flop being set to both being cleared.
+    """
+    phase = measures[f"phase_{STEP}"]
+    if abs(phase) > 20e-12:
+        raise ValueError(f"the in-step compare has {phase * 1e12:.1f} ps between REF and FB")
+    up_delay, dn_delay = measures["up_delay"], measures["dn_delay"]
+    if min(up_delay, dn_delay, measures["up_width"], measures["dn_width"]) <= 0:
+        raise ValueError("PFD delays or pulse widths not positive")
+    dn_later = phase + dn_delay > up_delay
+    return {"T_RESET": measures["dn_width"] if dn_later else measures["up_width"], "T_SKEW": dn_delay - up_delay}
+
+
+def read_compares(measures, compares, level):
+    """The transistors' compares, in SI units, each with its output level and window."""
+    found = []
+    for name, phase, start in compares:
+        if name == STEP:
+            continue
+        ref, measured = measures[f"ref_{name}"], measures[f"phase_{name}"]
+        if (measured > 0) != (phase > 0) or abs(measured * 1e9 - phase) > 0.2 * abs(phase):
+            raise ValueError(f"compare {name} at {level:g} V: phase error {measured * 1e9:.3f} ns at the PFD pins")
+        begin, end = window_of(phase, start)
+        found.append({"name": name, "level": level, "ref": ref, "fb": ref + measured, "phase": measured,
+                      "start": begin * 1e-9, "stop": end * 1e-9, "charge": measures[f"q_{name}"]})
+    return found
 
 
 def stimulus(compares):
-    """Lines of the model testbench's stimulus: REF, FB, window start and stop, in ns."""
-    return "".join(f"{item['ref'] * 1e9:.6f} {item['fb'] * 1e9:.6f} {item['start'] * 1e9:.6f} "
-                   f"{item['stop'] * 1e9:.6f}\n" for item in compares)
+    """Lines of the model testbench's stimulus: REF, FB, window start and stop in ns, and the output level.
+
+    Each compare gets a slot of its own, because the transistor runs reuse the
+    same times, and keeps its edges' place in its window.
+    """
+    lines = []
+    for index, item in enumerate(compares):
+        shift = (index + 1) * MODEL_SLOT_NS - item["start"] * 1e9
+        times = [item[key] * 1e9 + shift for key in ("ref", "fb", "start", "stop")]
+        if times[3] - times[2] >= MODEL_SLOT_NS:
+            raise ValueError(f"compare {item['name']} is longer than a model slot")
+        lines.append(" ".join(f"{moment:.6f}" for moment in times) + f" {item['level']:.4f}\n")
+    return "".join(lines)
 
 
 def parse_model_charges(text, count):
@@ -202,9 +288,9 @@ def parse_model_charges(text, count):
 
 def fixed_charges(compares, plain):
     """Fixed charge per compare for each sign: the transistors' +-500 ps charges less the model's current terms."""
-    by_name = {item["name"]: (item, charge) for item, charge in zip(compares, plain)}
-    up_item, up_plain = by_name["p500ps"]
-    dn_item, dn_plain = by_name["m500ps"]
+    by_name = {(item["name"], item["level"]): (item, charge) for item, charge in zip(compares, plain)}
+    up_item, up_plain = by_name[("p500ps", REFERENCE_LEVEL)]
+    dn_item, dn_plain = by_name[("m500ps", REFERENCE_LEVEL)]
     return up_item["charge"] - up_plain, dn_item["charge"] - dn_plain
 
 
@@ -215,9 +301,12 @@ def relative_error_pct(value, reference):
 
 
 def worst_error(compares, model):
-    """Worst |Q_model - Q_transistor| / |Q_transistor| in percent, and the compare that gives it."""
-    errors = [(relative_error_pct(charge, item["charge"]), item["name"]) for item, charge in zip(compares, model)]
-    return max(errors)
+    """Worst |Q_model - Q_transistor| / |Q_transistor| in percent, with the compare and level that give it."""
+    if not compares or len(compares) != len(model):
+        raise ValueError(f"{len(compares)} compares against {len(model)} model charges")
+    errors = [(relative_error_pct(charge, item["charge"]), item["name"], item["level"])
+              for item, charge in zip(compares, model)]
+    return max(errors, key=lambda error: error[0])
 
 
 def ideal_error(compares, model):
@@ -309,40 +398,79 @@ def icarus(folder, top, sources, parameters, name, plusargs):
     return run(["vvp", "-n", binary, *plusargs], folder / f"{name}.log", folder)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    model_sources = [ROOT / "model" / "compare_model.sv"]
+def simulate(folder, decks, jobs):
+    """Run each ngspice deck in folder, jobs at a time, and return their logs by name."""
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        logs = {name: pool.submit(run, ["ngspice", "-b", f"{name}.sp"], folder / f"{name}.log", folder)
+                for name in decks}
+        return {name: log.result() for name, log in logs.items()}
 
-    # Simulate the compares on the transistors
-    (folder / "compares.sp").write_text(deck(header, netlist))
-    log = run(["ngspice", "-b", "compares.sp"], folder / "compares.log", folder)
-    parameters, compares = take_parameters(parse_measures(log, expected_measures()))
 
-    # Run the model with the current terms alone, then with the fixed charges that close the +-500 ps gap
-    (folder / "stimulus.txt").write_text(stimulus(compares))
-    tb = [ROOT / "bench" / "model" / "compare_tb.sv", *model_sources]
-    plusargs = [f"+stimulus={folder / 'stimulus.txt'}"]
-    plain = parse_model_charges(icarus(folder, "compare_tb", tb, parameters, "plain", plusargs), len(compares))
-    parameters["Q_FIXED_UP"], parameters["Q_FIXED_DN"] = fixed_charges(compares, plain)
-    model = parse_model_charges(icarus(folder, "compare_tb", tb, parameters, "model", plusargs), len(compares))
-
-    # Report the parameters and each compare
+def print_parameters(parameters, dc):
+    for level in LEVELS:
+        print(f"i_up_{level_tag(level)}_ua = {dc[f'i_up_{level_tag(level)}'] * 1e6:.5g}")
+        print(f"i_dn_{level_tag(level)}_ua = {-dc[f'i_dn_{level_tag(level)}'] * 1e6:.5g}")
     print(f"i_up_ua = {parameters['I_UP'] * 1e6:.5g}")
     print(f"i_dn_ua = {parameters['I_DN'] * 1e6:.5g}")
+    print(f"up_slope_pct_per_100mv = {parameters['G_UP'] * 0.1 / parameters['I_UP'] * 100:.4g}")
+    print(f"dn_slope_pct_per_100mv = {parameters['G_DN'] * 0.1 / parameters['I_DN'] * 100:.4g}")
     print(f"reset_delay_ps = {parameters['T_RESET'] * 1e12:.5g}")
     print(f"skew_ps = {parameters['T_SKEW'] * 1e12:.4g}")
     print(f"q_fixed_up_fc = {parameters['Q_FIXED_UP'] * 1e15:.4g}")
     print(f"q_fixed_dn_fc = {parameters['Q_FIXED_DN'] * 1e15:.4g}")
     print(f"i_leak_pa = {parameters['I_LEAK'] * 1e12:.4g}")
-    for item, charge in zip(compares, model):
-        print(f"phase_{item['name']}_ps = {item['phase'] * 1e12:.6g}")
-        print(f"q_transistor_{item['name']}_fc = {item['charge'] * 1e15:.6g}")
-        print(f"q_model_{item['name']}_fc = {charge * 1e15:.6g}")
-    error, worst = worst_error(compares, model)
-    print(f"worst compare: {worst}")
+
+
+def main():
+    options = argparse.ArgumentParser(description=__doc__)
+    options.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    arguments = options.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    model_sources = [ROOT / "model" / "compare_model.sv"]
+
+    # Simulate the block runs and the judged compares on the transistors
+    parameter_compares = schedule(PARAMETER_NS)
+    judged_compares = schedule(JUDGED_NS)
+    decks = {f"compares_{level_tag(level)}": compare_deck(header, netlist, level, judged_compares) for level in LEVELS}
+    decks["parameters"] = compare_deck(header, netlist, REFERENCE_LEVEL, parameter_compares)
+    decks["dc"] = dc_deck(header, netlist)
+    logs = simulate(folder, decks, max(1, arguments.jobs))
+
+    # Take the model's parameters from the block runs
+    dc = parse_measures(logs["dc"], dc_measures())
+    measures = parse_measures(logs["parameters"], compare_measures(parameter_compares))
+    parameters = dict(current_parameters(dc), **pfd_parameters(measures))
+    fixing = read_compares(measures, parameter_compares, REFERENCE_LEVEL)
+    judged = []
+    for level in LEVELS:
+        name = f"compares_{level_tag(level)}"
+        judged += read_compares(parse_measures(logs[name], compare_measures(judged_compares)), judged_compares, level)
+
+    # Close the +-500 ps compares with the fixed charges, then run the model on every compare
+    (folder / "stimulus.txt").write_text(stimulus(fixing + judged))
+    tb = [ROOT / "bench" / "model" / "compare_tb.sv", *model_sources]
+    plusargs = [f"+stimulus={folder / 'stimulus.txt'}"]
+    plain = parse_model_charges(icarus(folder, "compare_tb", tb, parameters, "plain", plusargs), len(fixing) + len(judged))
+    parameters["Q_FIXED_UP"], parameters["Q_FIXED_DN"] = fixed_charges(fixing, plain[:len(fixing)])
+    model = parse_model_charges(icarus(folder, "compare_tb", tb, parameters, "model", plusargs), len(fixing) + len(judged))
+
+    # Report the parameters and each compare
+    print_parameters(parameters, dc)
+    for item, charge in zip(fixing + judged, model):
+        name = f"{item['name']}_{level_tag(item['level'])}"
+        print(f"phase_{name}_ps = {item['phase'] * 1e12:.6g}")
+        print(f"q_transistor_{name}_fc = {item['charge'] * 1e15:.6g}")
+        print(f"q_model_{name}_fc = {charge * 1e15:.6g}")
+    error, worst, level = worst_error(judged, model[len(fixing):])
+    worst_phase = next(phase for name, phase, _ in judged_compares if name == worst)
+    print(f"model: worst compare {worst} at {level:g} V")
     print(f"charge_error_pct = {error:.4g}")
-    print(f"ideal_error_pct = {ideal_error(compares, model):.4g}")
+    print(f"worst_phase_ns = {worst_phase:g}")
+    print(f"worst_level_v = {level:g}")
+    print(f"ideal_error_pct = {ideal_error(fixing, model[:len(fixing)]):.4g}")
 
     # Hop the model loop by one channel with this corner's parameters
     loop = [ROOT / "bench" / "model" / "hop_tb.sv", ROOT / "model" / "synth_loop.sv", *model_sources]

@@ -44,7 +44,7 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **M1.d at the replica switches' gate contacts.** A contact that fed only a Metal2 jumper had nothing but its via landing, so a 0.3 by 0.32 um Metal1 pad is drawn there.
 - **V1.b on the W track.** Two same-net vias landed 0.22 um apart. The W well moved by 1 um, and the script stops on same-net vias closer than 0.47 um.
 - **R1's size was missed when the script read the netlist.** xschem continues the rppd line with `+`, so the script joins continuation lines before it reads sizes.
-- **The interleaved mirrors spread SU and SD.** Extraction gives 32 and 30 fF on those nodes against the 5 fF estimates, which moves net_charge at typical from 2.3% to 3.0%.
+- **The interleaved mirrors spread SU and SD.** Extraction gives 32 and 30 fF on those nodes against the 5 fF estimates, which moves net_charge at typical from 2.3% to 3.0%. SD's track now runs between SENSE and CP_OUT, which both follow the output, because its capacitance to a fixed net is recharged from CP_OUT when DN switches (see Model).
 - **A run folder of `signoff sim` can't be rerun in plain ngspice,** because the PSP models come back undefined. Waveforms are read by adding `wrdata` to the deck for one `signoff sim` run.
 - **Charge under mismatch spread wider on the extracted core.** With the repaired pump and PFD and the drawn core, mean plus 3 sigma of the +-500 ps charge error was 11.4% (sigma 2.6%), against 6.7% on the first schematic and 9.1% on the LVS netlists without wire loads. With the kit's cells extracted too, the draws change and it is 10.3% (sigma 2.1%). In the 11.4% run the two worst samples carry about -1.25 and +0.85 fC of fixed charge in both compares. In the worse one, DN's pulse at the PFD outputs is about 21 ps longer than UP's (0.4 fC), and the rest comes from the pump side, where SU and SD now carry 30 fF that swings with the switches' threshold mismatch. The row holds, and the cause of the remainder is not settled.
 - **test_mode found no operating point at slow, -40 C on the extracted core.** After `reset`, the DN case failed gmin and source stepping. `.nodeset` guesses for VBP, VBN and the replica node fix it, and they must be plain numbers, because a `{vdd-0.57}` expression there left the failure in place.
@@ -103,7 +103,12 @@ The routed netlist is copied to build/flow/swallow_counters.v. It needs the kit'
 
 - **A negative skew held DN off for the rest of the window.** The first model delayed DN by T_SKEW, and the charge path's skew is negative at typical (-0.25 ps) and at slow, 85 C (-0.5 ps). Icarus takes a negative delay as a huge one, so a test run with -500 ps gave 6.0 pC per compare instead of 0 and -20 fC. A negative skew now delays the UP side instead.
 - **The model bench's own ngspice found no PSP models outside signoff.** $SIGNOFF_HEADER holds the corner's model libraries but not the OSDI loads, which signoff supplies through its .spiceinit (SPICE_USERINIT_DIR). The bench therefore runs its decks only under `signoff sim` or `signoff run`, and it exits non-zero when it is started without $SIGNOFF_DIR.
-- **The +-500 ps compares agree by construction.** The fixed charges are the transistors' +-500 ps charges less the model's current terms, so model_agreement is decided at 5 ns and 200 ns. The largest gap is at +5 ns at every corner, where the transistors deliver 1.2 to 1.9 fC (1.2% to 1.9%) less than the model, against 0.1 to 0.3 fC at -5 ns. About as much (1.5 to 2.5 fC) is missing from the +200 ns compare. The UP side therefore loses a little more charge in a long pulse than in a 500 ps one. It is not a time-step effect, because a 50 ps maximum step (7.3 CPU-minutes against 2.2) left 1.45 fC of the 1.57 fC at typical. Its cause was not found, and the model does not carry it. One probe run of the model testbench's deck at typical (saving SU, VBP, DUMP and SD) showed that during the +5 ns pulse CP_OUT receives 19.50 uA rising to 19.76 uA, against 20.05 uA late in the +200 ns pulse, while SU holds within 3 mV and VBP within 0.2 mV, so the UP source itself is steady. DUMP sags by 32 mV in the same time, because the follower then feeds the DN sink alone, and about 0.2 uA flows back into CP_OUT for some 15 ns after the pulse as DUMP recovers. That points at charge taken by the capacitance from CP_OUT to the follower's moving nodes, of which not all returns within the window, but it was not traced further.
+- **model_agreement was a fit, not a prediction.** The first bench took the pumping currents from 50 to 150 ns into the +-200 ns compares, the reset delay and skew from the +-500 ps and +-5 ns compares and the fixed charges from the +-500 ps pair, and then judged the model on those same six compares, all at 0.35 V. The bench now takes every parameter from runs that it does not judge: the currents at 0.3, 0.35 and 0.4 V and the idle leakage from a DC run of the pump with the follower on DUMP, the reset delay and skew from a compare with REF and FB in step, and the fixed charges from the +500 ps and -500 ps compares at 0.35 V. It then judges 30 compares (+-1, +-2, +-5, +-20 and +-200 ns at 0.3, 0.35 and 0.4 V), none of which feeds a parameter. Every transient starts with RESETN low.
+- **The pumping currents rise with the output on both sides.** The replica loop sets UP equal to the NMOS replica at the sensed output, so UP follows the sink's output conductance. The DC run gives UP 19.75, 20.05 and 20.35 uA at 0.3, 0.35 and 0.4 V at typical, and 2.0% to 3.7% per 100 mV for UP and 2.5% to 3.8% for DN over the corners (model bench, extracted pump and follower). The model takes the chord from 0.3 to 0.4 V, and the curvature that it leaves out is at most 0.25% of a +-200 ns compare at 0.3 or 0.4 V.
+- **REF-leading compares lost charge that grew with the pulse (1.2 to 1.9 fC at +5 ns).** A run of the model bench's deck at typical with a +5 ns and a -5 ns compare, saving DUMP, SD, SU and the CP_OUT current (extracted pump and follower), traced it. While UP pumps alone, the follower feeds the DN sink's dumped 20 uA by itself, and DUMP fell 33.7 mV in 5 ns. MNDD is in triode with its gate at VDDA, so SD followed DUMP down to 303.8 mV (335.4 mV idle). When DN switched to CP_OUT, SD rose 31.6 mV to its level below CP_OUT, and the charge for SD's capacitance came from CP_OUT, about 1.6 fC. That is about 52 fF, of which 28 fF is the extracted wiring: without those capacitors the gap halved. When FB leads, DUMP rose as far, but SU moved less than 3 mV, because the PMOS switches are saturated with their gates at VSS and SU is set by the gate, not by DUMP. Only REF-leading compares lose charge, therefore, and the loss grows with DUMP's sag (0.2 fC at 1 ns, 0.7 fC at 2 ns, 2.5 fC at 20 ns) until DUMP reaches its static sag (64 mV at 0.35 V in the DC run).
+- **The fix halves the sag and moves SD's wire.** CCOMP is now 4 pF (51 by 51 um, in place of 36 by 36 um), so DUMP falls 20.0 mV in the same 5 ns and SD rises 18.7 mV. SD's Metal2 track in the pump now runs between SENSE and CP_OUT, which both sit at the output level, instead of between NR and V1, so that part of its capacitance no longer draws from CP_OUT (extracted SD to NR 11.1 to 0.5 fF, to V1 10.7 to 0.9 fF, to VSS 5.2 to 9.0 fF). At typical and 0.35 V the +5 ns gap fell from 1.62 fC to 1.42 fC with the track alone and to 0.88 fC with both. What remains (0.7 to 1.1 fC at +5 ns, 1.3 to 2.4 fC at +20 ns over the corners) is the same mechanism, which the model does not carry, and it gives model_agreement its worst compare (+2 ns, 0.98% to 1.29%) at four corners of five. A larger capacitor would take more area for less gain (with the capacitor resized in the extracted netlist, 6 pF recovered 66% of the +5 ns gap and 4 pF 47%), and the NMOS switches can't saturate like the PMOS ones, because their gates are driven to VDDA.
+- **The idle current of the compare run was not the leakage.** The first bench averaged the CP_OUT current from 3.7 to 4.0 us, 500 ns after the -200 ns compare, and read -182 pA at fast, 85 C, where the DC run with both sources on DUMP gives +75 pA. The cause of the difference was not traced. The leakage moves a compare's charge by at most 0.03 fC in its window, and the model now takes the DC value.
+- **A 1 ns maximum step saves a third of the time but moves the charge.** On the 0.35 V deck at typical, 1 ns took 59 s against 95 s at 200 ps and read the +5 ns compare 0.17 fC lower. The bench keeps 200 ps, gives each compare 80 ns to settle after its later edge (DUMP is within 0.2 mV 50 ns after a +5 ns compare at typical) and releases RESETN at 50 ns. Its ngspice runs take 5.3 to 6.5 CPU-minutes a corner, about 30 for the five corners, with two decks running at once.
 - **A finger slip in a mirror needs both the schematic and the layout script.** The pump's mirror rows are fixed patterns of unit fingers, and the script stops when a device's drawn fingers differ from the LVS netlist. The planted fault (MPUP with six fingers instead of eight) therefore turns two UP fingers of the PMOS row into dummies as well, and the extracted pump then holds six UP source fingers.
 - **Edge times came out in whole picoseconds, and in tens of picoseconds after 1 us.** ngspice prints a measure with six digits, so the first bench, which took the phase errors, PFD delays and pulse widths as differences of absolute `when` times, read the reset delay and the skew in steps of 10 ps at the 5 ns compares. Each is now measured as a trig and targ difference, and only the window placement uses absolute times.
 
