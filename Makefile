@@ -124,13 +124,16 @@ path-long: all
 	cat runs/path_long.md
 
 # each block's shortest testbench at crossings of the specification's ranges; the table is committed, failures too
-CROSSED_BENCHES := prescaler_1g pfd_timing pump_dc pump_start test_mode follower_loop bias_loop
+# The prescaler runs on its own at both ends of the band, because its 860 MHz row would otherwise
+# take the place of the 1000 MHz run
+CROSSED_BENCHES := pfd_timing pump_dc pump_start test_mode follower_loop bias_loop
 CROSSED_CORNERS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' runs/crossed_corners.toml | paste -sd,)
 
 .PHONY: crossed
 crossed: all layout
 	-signoff sim runs/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 --out build/crossed -j $(JOBS)
-	$(PYTHON) tools/crossed_table.py build/crossed > runs/crossed_corners.md
+	-signoff sim runs/crossed_corners.toml prescaler_1g --corner $(CROSSED_CORNERS) --samples 0 --at fck=860meg,1000meg --out build/crossed-prescaler -j $(JOBS)
+	$(PYTHON) tools/crossed_table.py build/crossed build/crossed-prescaler > runs/crossed_corners.md
 	cat runs/crossed_corners.md
 
 # counters through the kit's OpenROAD flow, with their slack at the slow and fast corners

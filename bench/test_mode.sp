@@ -61,6 +61,10 @@ vtest_pumping TEST_PUMPING 0 0.35
 .nodeset v(xforced.vbp)=0.5 v(xpumping.vbp)=0.5 v(xforced.vbn)=0.39 v(xpumping.vbn)=0.39
 + v(xforced.xpump.y)=0.34 v(xpumping.xpump.y)=0.34
 
+* A smaller gmin lets the UP operating point converge at sf, 1.05 V, -40 C, where gmin and source
+* stepping both failed from the default 1e-12 S, and further node guesses broke slow, 1.05 V, -40 C
+.options gmin=1e-15
+
 * supply for the control section
 .csparam vdd={vdd}
 

@@ -235,3 +235,111 @@ schematic.
        directly. Reset delay and skew moved by less than 0.2 ps.
      - pfd_timing with a 4 ns FB pulse 20 ns ahead of REF (project row
        pfd_short_fb)
+
+Review of the signed-off path
+-----------------------------
+
+The signed-off path (every binding row met, the core extracted, the model,
+the counters' flow and the datasheet built) was read through its netlists,
+testbenches, model bench and documents, and tried in short runs of one
+testbench at a time on the extracted core. Each finding below was first shown
+by its failing case, then fixed at its cause and run again. Figures come from
+the extracted prescaler, pump and follower with the PFD and test switches as
+schematics, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 20 16
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - TM_UP and TM_DN forced the pump in every mode
+     - TM_MEAS low, RESETN high or low, TM_UP high: the output gate was
+       NOR(TM_UP, q_up), so UP stayed on and 20 uA flowed into CP_OUT without
+       end. With both pins high the pump integrated its mismatch: -6.95 nA
+       into CP_OUT held at 0.35 V at typical, up to -123.6 nA at slow, -40 C.
+     - serious
+     - Each test pin reaches its output NOR through a NAND with TM_MEAS and
+       an inverter, alike on the UP and DN sides, so it acts only in test
+       mode. test_mode and pfd_timing take their pumping references from the
+       PFD (a REF edge with FB low, an FB edge with REF low, started from
+       RESETN low). The idle current is now 4.7 pA to 0.18 nA, the reset
+       delay moved by at most 1.5 ps and the skew by under 0.002 ps.
+     - test_pins_idle (project row test_pins_idle, at most 0.43 nA at every
+       corner) and the planted fault fault_pfd_force; test_mode (row
+       test_current) and pfd_timing
+   * - R2
+     - pump_startup was read while CP_OUT was mostly above the output range
+     - The average ran from 300 ns to 1.3 us, while CP_OUT rose from about
+       0.1 V to 0.78 to 0.89 V, where the replica's drain follows CP_OUT
+       (21.37 uA at fast, 85 C against 20.53 uA at 0.35 V).
+     - minor
+     - The average runs while CP_OUT rises from 0.15 to 0.3 V (128 to 166 ns,
+       opening 120 to 183 ns after the supply ramp ends), and the testbench
+       prints the window's CP_OUT range. 18.67 to 20.27 uA over the corners.
+     - pump_start (project row pump_startup, every corner)
+   * - R3
+     - model_agreement was a fit, not a prediction
+     - The currents, delays and fixed charges came from the six compares on
+       which the model was then judged, all at 0.35 V, so only the +-5 ns
+       pair could differ. The model had no output-voltage dependence, and
+       REF-leading compares lost 1.2 to 1.9 fC at +5 ns that the model did
+       not carry.
+     - minor
+     - The currents and their slope with the output voltage come from a DC
+       run of the pump at 0.3, 0.35 and 0.4 V, the reset delay and skew from
+       an in-step compare, the fixed charges from the +-500 ps compares. The
+       model is judged on +-1, +-2, +-5, +-20 and +-200 ns at 0.3, 0.35 and
+       0.4 V, none of which fed a parameter. The +5 ns loss was traced to SD
+       following DUMP's sag and being recharged from CP_OUT when DN switches.
+       CCOMP went from 2 to 4 pF and SD's track now runs between nets at the
+       output level, which cut the loss at typical from 1.62 to 0.88 fC.
+     - The model bench at every corner (model_agreement, worst held-out
+       compare 0.98% to 1.29%)
+   * - R4
+     - IBIAS was described as a plain NMOS diode
+     - The pin feeds about 20 kOhm of rppd before the diode, and drives the
+       floor device's gate, so it sits about 0.2 V above VBN. No tolerance of
+       IBIAS was stated.
+     - minor
+     - The datasheet gives the pin's voltage over the corners (0.455 to
+       0.608 V, 183 to 227 mV above VBN) and the pump current's sensitivity
+       to IBIAS (0.958 to 0.972% of current per % of bias).
+     - pump_dc prints V(IBIAS) and the sensitivity at every corner
+   * - R5
+     - At the bottom of the band the prescaler miscounted on fast, hot
+       silicon
+     - 860 MHz, fast, 1.32 V, 85 C, 30 samples: 4 samples failed with 5 to 6
+       errors, divide-by-5 collapsing to divide-by-4. When n1 fell in the
+       decision half period, h2 shared its charge onto n2 (0.35 V), nothing
+       held n2, and n3 sank to 0.81 to 0.88 V through MN3 over the long
+       CK-high phase.
+     - serious
+     - A keeper (MK, gate n3, in series with MKS, gate DIV5, each
+       0.3/0.13 um) holds n2 to stage 3's footer node while CK is high in
+       divide-by-5. It never fights n2's rise while CK is low, and DIV5 turns
+       it off in divide-by-4. Every sample now divides, with n3 held at 92.1%
+       of VDD or more. The least divide-by-4 ripple margin at 1000 MHz is
+       134.4 ps at slow, -40 C.
+     - Project rows prescaler_860 (every corner) and prescaler_860_mismatch
+       (30 samples at fast, 85 C); prescaler_ripple and prescaler_mismatch at
+       both slow corners; the range at each corner in the record of
+       ``make prescaler-range``
+   * - R6
+     - Testbenches that start with RESETN high begin from a state that
+       silicon never keeps
+     - With RESETN high from time zero the PFD sits in its reset loop's
+       metastable equilibrium with UP and DN both high. test_pins_idle
+       started that way read -6.95 nA at typical against 10 pA from a
+       release.
+     - minor
+     - Every testbench whose figure depends on an idle PFD starts from
+       RESETN low. Every testbench was read for it, and only test_mode's
+       pumping side changed (with R1).
+     - doc/notes.md (Testbenches); test_pins_idle, test_mode, the model
+       bench

@@ -20,12 +20,12 @@ LOGS = {
 }
 
 
-def make_runs(root, skip=None, garble=None):
+def make_runs(root, skip=None, garble=None, only=None):
     spec = Path(root, "spec")
     spec.mkdir(parents=True)
     (spec / "table.md").write_text("| Row |\n|---|\n")
     for bench, (run_name, run_text, post_name, post_text) in LOGS.items():
-        if bench == skip:
+        if bench == skip or (only and bench not in only):
             continue
         folder = spec / bench / "ss_1p32V_m40C"
         folder.mkdir(parents=True)
@@ -63,6 +63,17 @@ class CrossedTableTest(unittest.TestCase):
             with self.assertRaises(ValueError):
                 crossed_table.rows(root)
 
+    def test_two_folders_join(self):
+        print("crossed_table: the prescaler's runs in a folder of their own join the others")
+        with tempfile.TemporaryDirectory() as root:
+            make_runs(Path(root, "main"), skip="prescaler_1g")
+            make_runs(Path(root, "prescaler"), only=["prescaler_1g"])
+            found = {bench: dict(figures) for bench, _, figures in crossed_table.rows(Path(root, "main"), Path(root, "prescaler"))}
+            with self.assertRaises(FileNotFoundError):
+                crossed_table.rows(Path(root, "main"))
+        self.assertEqual(found["prescaler_1g"], {"errors": 3.0, "ripple_margin_ps": 153.05})
+        self.assertEqual(found["test_mode"], {"error_pct": 0.0107})
+
     def test_missing_summary_fails(self):
         print("crossed_table: a run folder without signoff's table fails")
         with tempfile.TemporaryDirectory() as root:
@@ -70,6 +81,15 @@ class CrossedTableTest(unittest.TestCase):
             Path(root, "spec", "table.md").unlink()
             with self.assertRaises(FileNotFoundError):
                 crossed_table.main(root)
+
+    def test_missing_second_summary_fails(self):
+        print("crossed_table: a second run folder without signoff's table fails")
+        with tempfile.TemporaryDirectory() as root:
+            make_runs(Path(root, "main"))
+            make_runs(Path(root, "prescaler"), only=["prescaler_1g"])
+            Path(root, "prescaler", "spec", "table.md").unlink()
+            with self.assertRaises(FileNotFoundError):
+                crossed_table.main(Path(root, "main"), Path(root, "prescaler"))
 
 
 if __name__ == "__main__":

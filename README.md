@@ -144,21 +144,23 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | VSS | ground | |
 | CK | input | Carrier, 860 to 1000 MHz, rail to rail, at most 30 fF of load |
 | REF | input | 1 MHz reference |
-| IBIAS | input | 10 uA sunk from the bench into an NMOS diode |
+| IBIAS | input | 10 uA from the bench, sunk through about 20 kOhm of rppd into an NMOS diode. The pin sits 0.46 to 0.61 V above VSS over the corners, about 0.2 V above the diode |
 | RESETN | input | Active low. Holds the counters, forces divide-by-4 and holds the PFD in reset |
 | CH6 to CH0 | input | Channel word, N = 860 + CH. Words above 100 give N = 960 |
-| TM_UP, TM_DN | input | Static. Force the UP or DN current on |
+| TM_UP, TM_DN | input | Static. While TM_MEAS is high, force the UP or DN current on. They do nothing while TM_MEAS is low |
 | TM_MEAS | input | Static. Steers the pumping legs to TEST instead of CP_OUT, points the pump's replica at TEST and holds the PFD in reset |
 | CP_OUT | analog | Pump output, 0.3 to 0.4 V |
 | TEST | analog | Test pin |
 
 ## Test mode
 
-To measure the pump current on a tester, set TM_MEAS high, set TM_UP or TM_DN high, and hold TEST at the output voltage (0.35 V). The forced current at TEST then equals the pumping current at CP_OUT within 2%. TM_MEAS holds both PFD flip-flops in reset whatever RESETN does, so REF may keep running, and while it is high the pump's replica senses TEST instead of CP_OUT. CP_OUT stays on the on-chip loop filter, which the tester can't reach, and it may be discharged. The test_mode testbench runs exactly this case (RESETN high, REF running at 1 MHz, CP_OUT on the discharged filter) against the pumping currents measured with CP_OUT held at 0.35 V.
+To measure the pump current on a tester, set TM_MEAS high, set TM_UP or TM_DN high, and hold TEST at the output voltage (0.35 V). The forced current at TEST then equals the pumping current at CP_OUT within 2%. TM_MEAS holds both PFD flip-flops in reset whatever RESETN does, so REF may keep running, and while it is high the pump's replica senses TEST instead of CP_OUT. CP_OUT stays on the on-chip loop filter, which the tester can't reach, and it may be discharged. The test_mode testbench runs exactly this case (RESETN high, REF running at 1 MHz, CP_OUT on the discharged filter) against the pumping currents that the PFD itself sets with CP_OUT held at 0.35 V: one REF edge with FB low for UP, and one FB edge with REF low for DN, after RESETN is released.
+
+TM_UP and TM_DN pass a gate with TM_MEAS in the PFD, so a test pin left high can't take over the loop. The test_pins_idle testbench holds both pins high with TM_MEAS low and reads the current into CP_OUT held at 0.35 V, with RESETN released and with RESETN held low.
 
 | TM_MEAS | TM_UP | TM_DN | Current at TEST |
 |---|---|---|---|
-| 0 | x | x | none; the pump works into CP_OUT |
+| 0 | x | x | none; the pump works into CP_OUT, and TM_UP and TM_DN are ignored |
 | 1 | 1 | 0 | forced UP current, sourced |
 | 1 | 0 | 1 | forced DN current, sunk |
 | 1 | 1 | 1 | both, about zero net |
