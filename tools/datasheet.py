@@ -27,6 +27,7 @@ SOURCES = {
     "charge_mismatch": "extracted core",
     "charge_settled": "extracted core",
     "test_mode": "extracted core",
+    "test_pins_idle": "extracted core",
     "pfd_timing": "schematic",
     "model": "model, with parameters from the extracted core",
     "counter_bench": "RTL around the model",

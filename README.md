@@ -110,9 +110,9 @@ The core (prescaler, pump and follower) is drawn by one short KLayout Python scr
 
 | Cell | Size | Area | Matching and placement |
 |---|---|---|---|
-| prescaler | 28.76 x 7.64 um | 220 um2 | The five stages in ring order along one CK spine, ring inputs of 4.17 to 4.18 um, the modulus switch beside the header of stage 2, DIV5 and PO kept off n1 to n3 |
-| pump | 128.68 x 49.51 um | 6371 um2 | NMOS mirror (3.5/4 um units) and PMOS mirror (6/3 um units) each in one common-centroid row with dummies, the replica and the pumping devices interleaved, the sense pair ABBA in its own well, switches at the centre |
-| follower | 68.85 x 38.40 um | 2644 um2 | Input pair ABBA in its own well tied to TAIL with dummies, NMOS mirror ABBA with dummies, tail above the pair, the 2 pF MIM beside the output |
+| prescaler | 28.76 x 7.64 um | 220 um2 | The five stages in ring order along one CK spine, ring inputs of 4.17 to 4.18 um, the modulus switch beside the header of stage 2, the keeper of n2 in stage 3's NMOS row, PO kept off n1 to n3, and DIV5 crossing only n2's wire on Metal3 to the keeper's select device |
+| pump | 128.68 x 49.51 um | 6371 um2 | NMOS mirror (3.5/4 um units) and PMOS mirror (6/3 um units) each in one common-centroid row with dummies, the replica and the pumping devices interleaved, the sense pair ABBA in its own well, switches at the centre, SD's track between SENSE and CP_OUT |
+| follower | 83.85 x 53.40 um | 4478 um2 | Input pair ABBA in its own well tied to TAIL with dummies, NMOS mirror ABBA with dummies, tail above the pair, the 4 pF MIM beside the output |
 
 ![prescaler layout](doc/layout_prescaler.png)
 

@@ -31,10 +31,10 @@ The PFD is tri-state. REF and FB reach it through identical kit buffers and inpu
 | VSS | ground | |
 | CK | input | Carrier from the VCO buffer, rail to rail |
 | REF | input | 1 MHz reference |
-| IBIAS | input | Bias current of 10 uA, fed into the pin and sunk by an NMOS diode |
+| IBIAS | input | Bias current of 10 uA, fed into the pin and sunk through about 20 kOhm of rppd by an NMOS diode (see Bias) |
 | RESETN | input | Active low. Clears the counters, forces divide-by-4 and holds the PFD in reset |
 | CH6 to CH0 | input | Channel word, N = 860 + CH. Words above 100 give N = 960 |
-| TM_UP, TM_DN | input | Static. Force the UP or DN current on in test mode |
+| TM_UP, TM_DN | input | Static. Force the UP or DN current on while TM_MEAS is high, and do nothing while it is low |
 | TM_MEAS | input | Static. Test mode: steers the pump to TEST and holds the PFD in reset |
 | CP_OUT | analog | Pump output into the loop filter |
 | TEST | analog | Test pin |
@@ -55,6 +55,32 @@ The PFD is tri-state. REF and FB reach it through identical kit buffers and inpu
 
 The whole-path testbenches run with the third-order passive loop filter of spice/loop_filter.spice, built from the kit's rppd and cap_cmim: R1 = 56 kOhm in series with C1 = 200 pF, C2 = 12 pF at CP_OUT, and R3 = 20 kOhm with C3 = 3 pF to the VCO's tuning node. With 20 uA, N = 915 and a VCO that spans 25 MHz over 0.3 to 0.4 V, its open-loop gain, computed from these values, crosses unity at 46 kHz with 59 degrees of phase margin.
 
+## Bias
+
+IBIAS feeds about 20 kOhm of rppd before the NMOS diode that sets VBN, and the same pin drives the gate of the start-up floor device. The pin therefore sits about 0.2 V above VBN. Your bias source must keep its output impedance high up to the pin voltage of the table below. The pumping current follows IBIAS almost in proportion.
+
+| Corner | V(IBIAS) | V(IBIAS) - V(VBN) | UP current per IBIAS, %/% | DN current per IBIAS, %/% |
+|---|---|---|---|---|
+| typical, 1.2 V, 27 C | 0.531 V | 205 mV | 0.967 | 0.967 |
+| slow, 1.05 V, -40 C | 0.608 V | 223 mV | 0.972 | 0.972 |
+| slow, 1.05 V, 85 C | 0.570 V | 227 mV | 0.968 | 0.964 |
+| fast, 1.32 V, -40 C | 0.495 V | 183 mV | 0.966 | 0.969 |
+| fast, 1.32 V, 85 C | 0.455 V | 186 mV | 0.958 | 0.959 |
+
+These figures come from pump_dc at 0.35 V output with 10 uA of bias, in the CI run of `signoff run` (extracted pump and follower). The sensitivity is taken from the currents at 9, 10 and 11 uA.
+
+## Prescaler range
+
+The extracted prescaler divides correctly over a band much wider than the specified 860 to 1000 MHz. The range below was found on nominal devices by `make prescaler-range` and is recorded in runs/prescaler_range.md. The upper end is set by the divide-by-4 ripple, and the lower end by leakage from the floating ring nodes over a long half period.
+
+| Corner | Lowest correct carrier | Highest correct carrier |
+|---|---|---|
+| typical, 1.2 V, 27 C | 2.2 MHz | 2556 MHz |
+| slow, 1.05 V, -40 C | 1 MHz or lower (the lowest run) | 1444 MHz |
+| slow, 1.05 V, 85 C | 1.7 MHz | 1556 MHz |
+| fast, 1.32 V, -40 C | 1 MHz or lower (the lowest run) | 3778 MHz |
+| fast, 1.32 V, 85 C | 52 MHz | 3667 MHz |
+
 ## Programming and reset
 
 The channel word sets N = 860 + CH. CH is asynchronous to the carrier. The counters pass it through a two-stage synchroniser and take a word at the reload only once it has held for two PO edges, so a new word takes effect at the first reload that comes at least three PO edges (12 carrier cycles) after it changes, and a compare never mixes S and M from two words. You can change CH at any time.
@@ -71,9 +97,11 @@ To measure the pump current on a tester:
 
 The forced current equals the pumping current at CP_OUT within 2%. While TM_MEAS is high the pump's replica senses TEST instead of CP_OUT, so CP_OUT may stay on the discharged loop filter.
 
+TM_UP and TM_DN are gated by TM_MEAS inside the PFD, so a test pin that is left high in normal operation does not pump. With both pins high and TM_MEAS low, the current into CP_OUT stays below the test_pins_idle limit of 0.43 nA (2 mV/ms on the loop filter) whether RESETN is high or low.
+
 | TM_MEAS | TM_UP | TM_DN | Current at TEST |
 |---|---|---|---|
-| 0 | x | x | none, the pump works into CP_OUT |
+| 0 | x | x | none, the pump works into CP_OUT and TM_UP and TM_DN are ignored |
 | 1 | 1 | 0 | forced UP current, sourced |
 | 1 | 0 | 1 | forced DN current, sunk |
 | 1 | 1 | 1 | both, about zero net |
@@ -128,9 +156,9 @@ Output current noise density of the pump with the UP source or the DN sink steer
 |---|---|---|
 | prescaler | 28.76 x 7.64 um | 220 um2 |
 | pump | 128.68 x 49.51 um | 6371 um2 |
-| follower | 68.85 x 38.40 um | 2644 um2 |
+| follower | 83.85 x 53.40 um | 4478 um2 |
 
-The pump's NMOS and PMOS mirrors are each one common-centroid row with dummies, and the follower's input pair and mirror load are each drawn ABBA with dummies. The five prescaler stages sit in ring order along one CK spine.
+The pump's NMOS and PMOS mirrors are each one common-centroid row with dummies, and the follower's input pair and mirror load are each drawn ABBA with dummies. The five prescaler stages sit in ring order along one CK spine, with the modulus stage's keeper in stage 3's NMOS row. The follower's 4 pF compensation capacitor takes most of its area.
 
 ![prescaler layout](layout_prescaler.png)
 
