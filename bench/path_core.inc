@@ -53,6 +53,12 @@ rtest_pad TEST 0 10meg
 xdut VDDA VDDD 0 CK REF IBIAS RESETN CH6 CH5 CH4 CH3 CH2 CH1 CH0
 + TM_UP TM_DN TM_MEAS CP_OUT TEST auric_pump
 
+* ring started from one legal one-token state
+* The operating point of the dynamic ring has no single answer, and the state that it picked moved PO,
+* and with it FB, by whole carrier cycles from one build to the next. prescaler_start covers wrong states.
+.ic v(xdut.xprescaler.n0)={vdd} v(xdut.xprescaler.n1)=0 v(xdut.xprescaler.n2)={vdd}
++ v(xdut.xprescaler.n3)=0 v(xdut.xprescaler.n4)=0
+
 * loop filter behind a current probe, precharged to mid-range
 vprobe CP_OUT cp_filter 0
 xfilter cp_filter VCTRL 0 loop_filter

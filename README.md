@@ -73,7 +73,7 @@ The long runs of `make path-long` (runs/path_long.md, typical) cover two whole c
 
 Every row is met, signoff/pending is empty, and `signoff run` ends SIGNOFF PASS on all four configurations. The four planted faults are caught: fault_circuit_ring (a ring closed at the wrong stage) by prescaler_division, fault_layout (a modulus switch across the wrong header, drawn and netlisted alike) by LVS, fault_circuit_pump (an UP source with 6 fingers instead of 8) by model_ideal_charge at 48% to 75%, and fault_logic (the swallow count taken as N mod 4) by logic_bench with 683 failures. The whole CI run took 29 minutes on 8 cores, and the benches of signoff/auric_pump.toml took 175 CPU-minutes of it.
 
-runs/crossed_corners.md records one run of each block's shortest testbench (prescaler_1g, pfd_timing, pump_dc, pump_start, test_mode, follower_loop and bias_loop) at ten crossings of the specification's ranges that the locked corners leave out: slow devices at 1.32 V and -40 C, fast devices at 1.05 V and 85 C, slow devices with best-case passives and fast devices with worst-case passives at both temperatures, and the skewed sf and fs corners at 1.05 V, -40 C and at 1.32 V, 85 C. `make crossed` renews it. Every block works and meets its rows there. The widest figures are a pump mismatch of 0.74% (fast devices, worst-case passives, 85 C), a divide-by-4 ripple margin of 153 ps (slow devices, best-case passives, -40 C) and 84.5 degrees in the bias loop.
+runs/crossed_corners.md records one run of each block's shortest testbench (prescaler_1g, pfd_timing, pump_dc, pump_start, test_mode, follower_loop and bias_loop) at ten crossings of the specification's ranges that the locked corners leave out: slow devices at 1.32 V and -40 C, fast devices at 1.05 V and 85 C, slow devices with best-case passives and fast devices with worst-case passives at both temperatures, and the skewed sf and fs corners at 1.05 V, -40 C and at 1.32 V, 85 C. The prescaler runs there at 860 and at 1000 MHz. `make crossed` renews it. Every block works and meets its rows there. The widest figures are a pump mismatch of 0.74% (fast devices, worst-case passives, 85 C), a divide-by-4 ripple margin of 139 ps (slow devices, best-case passives, -40 C, both carriers), 84.4 degrees in the bias loop and 18.63 uA at pump start-up (slow devices, best-case passives, -40 C). test_mode needed a smaller gmin to find its operating point at sf, 1.05 V, -40 C (doc/notes.md, Testbenches).
 
 The [datasheet](doc/datasheet.md) describes the macro for a designer who integrates it, with the table of every row over the corners and its curves.
 
@@ -131,7 +131,7 @@ You need the tools of this machine: ngspice 45 with Verilator cosimulation, xsch
 | `make path` | Builds the netlists and the counters, then runs the whole path at typical with N = 915 and prints division errors, the compare's charge error and the analog power |
 | `make test` | What CI runs: builds everything, runs the tests of the measurement scripts, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the CPU time of each bench |
 
-`make datasheet` runs the datasheet's testbenches into build/datasheet/, draws its curves into doc/ (it installs matplotlib into build/venv) and writes doc/datasheet.md from the values of the last `signoff run` of each configuration (SIGNOFF_OUT and RUN name another run). `make crossed` runs the crossed corners. `make flow` takes the counters through the kit's OpenROAD flow into build/flow/ (about 2 minutes on 2 cores) and prints their worst setup and hold slack over the slow and fast corners, the routing violations and the clock-to-DIV5 delay. `make layout` draws the three core cells into build/gds/, and `make layout-png` renews the pictures in doc/. `make path-long` runs two whole compare cycles at N = 860 and N = 960 at typical (about an hour of CPU each) and writes its table to runs/path_long.md.
+`make datasheet` runs the datasheet's testbenches into build/datasheet/, draws its curves into doc/ (it installs matplotlib into build/venv) and writes doc/datasheet.md from the values of the last `signoff run` of each configuration (SIGNOFF_OUT and RUN name another run). `make crossed` runs the crossed corners. `make flow` takes the counters through the kit's OpenROAD flow into build/flow/ (about 2 minutes on 2 cores) and prints their worst setup and hold slack over the slow and fast corners, the routing violations and the clock-to-DIV5 delay. `make layout` draws the three core cells into build/gds/, and `make layout-png` renews the pictures in doc/. `make path-long` runs two whole compare cycles at N = 860 and N = 960 at typical (about an hour of CPU each) and writes its table to runs/path_long.md. `make prescaler-range` sweeps the carrier of the extracted prescaler from 1 to 6000 MHz at each corner on nominal devices (about 35 CPU-minutes) and writes the lowest and highest correct carrier to runs/prescaler_range.md.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and SIGNOFF FAIL or ERROR stops CI.
 
@@ -150,7 +150,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | TM_UP, TM_DN | input | Static. While TM_MEAS is high, force the UP or DN current on. They do nothing while TM_MEAS is low |
 | TM_MEAS | input | Static. Steers the pumping legs to TEST instead of CP_OUT, points the pump's replica at TEST and holds the PFD in reset |
 | CP_OUT | analog | Pump output, 0.3 to 0.4 V |
-| TEST | analog | Test pin |
+| TEST | analog | Test pin. In normal operation tie it to VSS or leave it open |
 
 ## Test mode
 
@@ -167,25 +167,26 @@ TM_UP and TM_DN pass a gate with TM_MEAS in the PFD, so a test pin left high can
 
 ## Model
 
-model/compare_model.sv is a real-number SystemVerilog model of the compare. REF sets UP and FB sets DN, the side that the skew makes later waits T_SKEW, and both clear T_RESET after the later one is set. The output charge grows at I_UP while UP is set, falls at I_DN while DN is set and moves at I_LEAK all the time, and each compare adds the fixed charge of its sign as it clears. model/synth_loop.sv closes a loop around it: the loop filter as its three state equations (the values of spice/loop_filter.spice), a VCO of 903 to 928 MHz over 0.3 to 0.4 V, a divide-by-N and a 1 MHz reference.
+model/compare_model.sv is a real-number SystemVerilog model of the compare. REF sets UP and FB sets DN, the side that the skew makes later waits T_SKEW, and both clear T_RESET after the later one is set. The output charge grows at the UP current while UP is set, falls at the DN current while DN is set and moves at I_LEAK all the time, and each compare adds the fixed charge of its sign as it clears. Each current is I_UP + G_UP (V_OUT - 0.35 V) or I_DN + G_DN (V_OUT - 0.35 V), so the model follows the output voltage. model/synth_loop.sv closes a loop around it: the loop filter as its three state equations (the values of spice/loop_filter.spice), a VCO of 903 to 928 MHz over 0.3 to 0.4 V, a divide-by-N and a 1 MHz reference.
 
-The model bench (bench/model/model_bench.py) takes the parameters from one transient of the charge path at the same corner, with CP_OUT held at 0.35 V, on six compares of +-500 ps, +-5 ns and +-200 ns. It then runs the model in Icarus on the same phase errors, measured at REF_B and FB_B at VDD/2, and hops the loop. Each compare's charge is taken from 1 ns before its earlier edge to 300 ns after its later one, in the transistors and in the model alike. To run one corner, type:
+The model bench (bench/model/model_bench.py) takes every parameter from block runs at the same corner and then judges the model on compares that fed none of them, so model_agreement is a prediction. The judged compares are +-1, +-2, +-5, +-20 and +-200 ns, each with CP_OUT held at 0.3, 0.35 and 0.4 V, 30 in all. The model runs in Icarus on the phase errors of the transistor runs, measured at REF_B and FB_B at VDD/2, and each compare's charge is taken from 1 ns before its earlier edge to 80 ns after its later one, in the transistors and in the model alike. Every transistor run starts with RESETN low. The bench prints the worst error with the compare and output voltage that gave it, and then hops the loop. To run one corner, type:
 
     signoff sim signoff/auric_pump.toml model --corner typ_1p20V_27C --out build/model-typ
 
-| Parameter | Taken from the charge path |
+| Parameter | Block run |
 |---|---|
-| I_UP, I_DN | Mean output current 50 to 150 ns into the +200 ns and -200 ns compares |
-| T_RESET | Width of the later pulse at the PFD outputs, mean of the +-500 ps and +-5 ns compares |
-| T_SKEW | PFD delay from FB_B to DN less the delay from REF_B to UP, same compares |
-| Q_FIXED_UP, Q_FIXED_DN | Charge of the +500 ps and -500 ps compares less the model's current terms |
-| I_LEAK | Mean output current from 3.7 to 4.0 us, with the PFD idle |
+| I_UP, I_DN, G_UP, G_DN | DC run of the pump with the follower on DUMP, one source steered to CP_OUT, at 0.3, 0.35 and 0.4 V. G is the chord from 0.3 to 0.4 V |
+| I_LEAK | The same DC run with both sources on DUMP, at 0.35 V |
+| T_RESET, T_SKEW | A compare with REF and FB in step on the charge path at 0.35 V, timed at the PFD's outputs: the width of the later pulse, and the delay from FB_B to DN less the delay from REF_B to UP |
+| Q_FIXED_UP, Q_FIXED_DN | Charge of a +500 ps and a -500 ps compare at 0.35 V, less the model's current terms |
 
-The fixed charges close the +-500 ps compares exactly, so model_agreement is decided at +-5 ns and +-200 ns. The project row model_ideal_charge holds the model's own +-500 ps charge to the 15% of net_charge, so that a pump fault which the model follows faithfully still fails a row.
+The project row model_ideal_charge holds the model's own +-500 ps charge to the 15% of net_charge, so that a pump fault which the model follows faithfully still fails a row.
 
 The loop starts with every filter capacitor at 0.35 V (915.5 MHz) and must lock to channel 915 before the hop, which sets N to 916 at 400 us. settle_us is the time from the hop until the VCO frequency, sampled every 100 ns, stays within 10 kHz of 916 MHz up to 1000 us. lock_us is the same for 915 MHz from time zero, and the bench fails if the loop is not locked at the hop.
 
-These figures come from the model bench in the CI run of `signoff run`. The pump, the follower and the kit's cells are extracted, and the PFD and the test switches are schematics. The loop locks to channel 915 in 146 to 154 us at every corner.
+REF-leading compares still lose a little charge that the model does not carry (0.7 to 1.1 fC at +5 ns and 1.3 to 2.4 fC at +20 ns). While UP pumps, the follower feeds the idle DN sink alone and DUMP sags, SD follows it through the DN dump switch, and when DN switches to CP_OUT the charge that raises SD again comes from CP_OUT. The follower's 4 pF compensation capacitor halves the sag against the first 2 pF, and doc/notes.md (Model) gives the trace.
+
+These figures come from the model bench in the CI run of `signoff run`. The pump, the follower and the kit's cells are extracted, and the PFD and the test switches are schematics.
 
 | Corner | I_UP | I_DN | T_RESET | T_SKEW | Q_FIXED_UP | Q_FIXED_DN | I_LEAK | charge_error_pct (worst compare) | ideal_error_pct | settle_us |
 |---|---|---|---|---|---|---|---|---|---|---|

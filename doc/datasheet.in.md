@@ -37,7 +37,7 @@ The PFD is tri-state. REF and FB reach it through identical kit buffers and inpu
 | TM_UP, TM_DN | input | Static. Force the UP or DN current on while TM_MEAS is high, and do nothing while it is low |
 | TM_MEAS | input | Static. Test mode: steers the pump to TEST and holds the PFD in reset |
 | CP_OUT | analog | Pump output into the loop filter |
-| TEST | analog | Test pin |
+| TEST | analog | Test pin. In normal operation tie it to VSS or leave it open |
 
 ## Operating conditions
 
@@ -97,7 +97,7 @@ To measure the pump current on a tester:
 
 The forced current equals the pumping current at CP_OUT within 2%. While TM_MEAS is high the pump's replica senses TEST instead of CP_OUT, so CP_OUT may stay on the discharged loop filter.
 
-TM_UP and TM_DN are gated by TM_MEAS inside the PFD, so a test pin that is left high in normal operation does not pump. With both pins high and TM_MEAS low, the current into CP_OUT stays below the test_pins_idle limit of 0.43 nA (2 mV/ms on the loop filter) whether RESETN is high or low.
+TM_UP and TM_DN are gated by TM_MEAS inside the PFD, so a test pin that is left high in normal operation does not pump. With both pins high and TM_MEAS low, the current into CP_OUT stays below the test_pins_idle limit of 0.43 nA (2 mV/ms on the loop filter) whether RESETN is high or low. That figure is taken with TEST tied to VSS, the worst case for the leakage of the off switch that joins TEST to the pump's sense node (0.31 nA at fast, 1.32 V, 85 C).
 
 | TM_MEAS | TM_UP | TM_DN | Current at TEST |
 |---|---|---|---|

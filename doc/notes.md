@@ -87,10 +87,12 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **pfd_timing's force figures rested on the same pins.** force_up_frac read UP with TM_UP high and TM_MEAS low, and the pumping currents came from TM_UP and TM_DN. The forced levels are now read in test mode. tm_up_idle_frac and tm_dn_idle_frac read the outputs with a pin high and TM_MEAS low (at most 1.7e-5 of VDD), and the pumping currents come from the REF edge at 8.2 us with FB held low and from the FB edge at 8.74 us with REF low.
 - **pump_start read its current mostly above the output range.** The average ran from 300 ns to 1.3 us, while CP_OUT rose from about 0.1 V to 0.78 to 0.89 V, where the replica's drain follows CP_OUT. The average now runs while CP_OUT rises from 0.15 to 0.3 V. 20 uA into C2 raises CP_OUT by about 1.7 V/us, so the window lasts 128 to 166 ns, and it opens 120 to 183 ns after the supply ramp ends, with VBP moving by at most 1.7 mV across it (waveforms read at every corner). The lower level keeps part of the floor device's range (below 0.2 V) in the window. pump_start.up_ua is 18.67 to 20.27 uA over the corners, against 19.24 to 21.37 uA with the old window.
 - **RESETN high from time zero leaves the PFD metastable.** test_pins_idle with RESETN high from the start held UP and DN at VDD for the whole run and read -6.95 nA at typical and -123.6 nA at slow -40 C, against 10 pA and 4.7 pA from a release. Every testbench whose figure depends on an idle PFD starts from RESETN low: pump_charge, charge_mismatch, charge_settled and charge_settled_filter release it at 200 ns, pfd_timing at 900 ns, the path testbenches after 12 carrier cycles, test_mode's pumping side at 500 ns and test_pins_idle at 200 ns. test_mode's forced side keeps RESETN high from time zero, as a tester does, which is safe because TM_MEAS holds both flip-flops in reset.
-- **test_pins_idle found no operating point at slow -40 C with the test pins unqualified.** The planted fault tests/faults/pfd_force_unqualified.patch takes the pins straight to the NORs again. With both sources on CP_OUT, gmin and source stepping failed at that corner and the run gave no figure, which is no catch. The testbench now carries the same `.nodeset` guesses as test_mode, and a patched copy reads 6.95, 123.6, 66.0, 43.2 and 74.7 nA (typical, slow -40 C, slow 85 C, fast -40 C, fast 85 C) against the 0.43 nA limit.
+- **test_pins_idle found no operating point at slow -40 C with the test pins unqualified.** The planted fault tests/faults/pfd_force_unqualified.patch takes the pins straight to the NORs again. With both sources on CP_OUT, gmin and source stepping failed at that corner and the run gave no figure, which is no catch. `.nodeset` guesses as in test_mode fixed it in a copy with the schematic pump, but not once the pump's SD track had moved (the first CI run missed the catch there), and a gmin of 1e-15 S did not help either. The testbench now ramps the supplies and the bias from 0 V in 200 ns, releases RESETN at 500 ns and reads the current from 0.9 to 1.2 us, where the two halves of the window differ by less than 0.001 nA. A patched copy reads 6.95, 123.5, 66.0, 43.2 and 73.9 nA (typical, slow -40 C, slow 85 C, fast -40 C, fast 85 C) against the 0.43 nA limit.
+- **The sense switch from TEST leaks from CP_OUT.** While TM_MEAS is low, MPSENSE's gate takes CP_OUT through one NMOS pass device, and the other one, off, joins that gate to TEST. Its leakage is drawn from CP_OUT through the on device. With TEST at VSS it is -0.31 nA at fast, 1.32 V, 85 C with CP_OUT at 0.35 V (test_pins_idle), and with TEST at 0.35 V it is about +0.08 nA (the model bench's DC run). On a floating pad (10 MOhm and 1 pF) TEST settles over about 10 us, so the first test_pins_idle, with its 200 ns window after an operating point, read -0.18 nA there, and a version started from a supply ramp read +0.06 nA from a pad that had not settled. test_pins_idle now ties TEST to VSS, the worst case, and reads 0.0013 to 0.31 nA over the corners against 0.43 nA. The leak takes most of the hold budget at fast, 85 C, and it grows with CP_OUT, so it is not yet fixed at its cause.
 - **test_mode found no operating point at sf, 1.05 V, -40 C.** Once the pumping side started idle instead of pumping, the UP run's operating point failed gmin and source stepping at that crossed corner (`make crossed`), so the run gave no figure. A guess of DUMP's level on both sides fixed it but broke slow, 1.05 V, -40 C. The testbench now sets gmin to 1e-15 S, and test_current converges at the five locked and the ten crossed corners with the same figures to four digits.
 - **pump_dc did not show the IBIAS pin.** It now prints V(IBIAS) at 0.35 V output with 10 uA of bias (0.455 to 0.608 V over the corners, 183 to 227 mV above VBN), and the UP and DN currents at 9, 10 and 11 uA of bias with their sensitivity in percent of current per percent of bias (0.958 to 0.972).
 
+- **path_960 read 42% at typical after the prescaler gained its keeper.** The whole-path testbenches started the ring from its operating point, which has no single answer for a dynamic ring. With the keeper the typical run picked another state, PO moved by one carrier cycle at the start, FB landed 18 ps from REF instead of 3 ns, and the charge of a 18 ps compare (0.21 fC against 0.36 fC) read as a 42% error in function_corners. path_core.inc now starts the ring from the one-token state of the prescaler testbenches, and path_960 is back at -2.7 to -3.1 ns of phase error at every corner. prescaler_start keeps the wrong states covered.
 - **The path check could not see a ring that stopped.** It compared only the periods between PO edges that were there, and its count of left-out periods compared two sums that are always equal. A record whose PO stops at 200 ns gave no error. The check now expects every period that ends at least one carrier cycle before the record does, and counts each one missing and each reload that never came. The same record now gives 25 errors, and the eleven CI records still give none.
 - **The compare testbenches could not load the macro file.** The counters' cosimulation model in it needs a delay that only the path testbenches set, so pump_charge and test_mode failed on an undefined parameter. PFD, test switches, pump and follower now form their own level, spice/charge_path.spice, which the macro and those testbenches include.
 - **pump_dc stopped on a vector that was not available.** After `reset` and a second `dc`, the earlier measures live in the older plot, so the deck reads them as `dc3.NAME`.
