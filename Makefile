@@ -111,13 +111,16 @@ signoff: all layout
 	    $(PYTHON) tools/bench_times.py build/signoff/$$name || status=1; \
 	done; exit $$status
 
+# drawn cells that the macro's configuration simulates from their extracted layouts
+CONFIG_LAYOUTS := $(shell sed -n 's|^layout = "\(build/gds/[^"]*\)"|\1|p' signoff/auric_pump.toml)
+
 # main job: the whole path at typical with N = 915
 .PHONY: path path-long
-path: all
+path: all $(CONFIG_LAYOUTS)
 	signoff sim signoff/auric_pump.toml path_915 --corner typ_1p20V_27C --out build/path
 
 # two whole compare cycles at 860 and 960, typical; the table is committed, failures too
-path-long: all
+path-long: all $(CONFIG_LAYOUTS)
 	-signoff sim signoff/auric_pump.toml path_long_860 path_long_960 --corner typ_1p20V_27C --out build/path-long -j 2
 	mkdir -p runs
 	$(PYTHON) tools/path_long_table.py build/path-long > runs/path_long.md
@@ -174,7 +177,7 @@ ALL_CORNERS := typ_1p20V_27C,slow_1p05V_m40C,slow_1p05V_85C,fast_1p32V_m40C,fast
 
 .PHONY: datasheet
 datasheet: all layout $(VENV)/ok
-	signoff sim signoff/auric_pump.toml prescaler_1g --corner slow_1p05V_m40C --samples 0 --out $(DATASHEET_OUT)/prescaler
+	signoff sim signoff/auric_pump.toml prescaler_1g --corner slow_1p05V_m40C --samples 0 --at fck=1000meg --out $(DATASHEET_OUT)/prescaler
 	signoff sim signoff/auric_pump.toml pump_dc --corner $(ALL_CORNERS) --samples 0 --out $(DATASHEET_OUT)/pump -j $(JOBS)
 	signoff sim signoff/auric_pump.toml follower_loop bias_loop pump_noise model --corner $(TYPICAL) --out $(DATASHEET_OUT)/typical -j $(JOBS)
 	$(VENV)/bin/python tools/datasheet_plots.py $(DATASHEET_OUT) doc

@@ -1,0 +1,5 @@
+include = "signoff/cell.toml"
+
+[[cell]]
+name = "kit_buffer"
+layout = "$PDK_ROOT/kit/cells.gds"
