@@ -33,7 +33,7 @@ def save(figure, path):
 
 
 def prescaler(out, doc):
-    data = read_columns(run_folder(out, "prescaler", "prescaler_1g", "slow_1p05V_m40C") / "count_1g.dat",
+    data = read_columns(run_folder(out, "prescaler", "prescaler_1g", "slow_1p05V_m40C_fck_1000meg") / "count_1g.dat",
                         names=["ck", "po", "nprev", "nnext"])
     time_ns = [value * 1e9 for value in data["time"]]
     figure, axes = plt.subplots(2, 1, figsize=(7.0, 5.0), sharey=True)
