@@ -45,6 +45,13 @@ def lowest_between(time, values, start, stop):
     return min(values[first:last]) if last > first else None
 
 
+def segment_decisions(decisions, launches, po_edges, record_end):
+    """Decisions after a segment's first launch and before the PO edge that closes its last period."""
+    closing = edges.first_after(po_edges, launches[-1])
+    window_end = closing if closing is not None else record_end
+    return [decision for decision in decisions if launches[0] < decision < window_end]
+
+
 def count_run(columns, vdd):
     """Errors, divide-by-4 ripples (s) and divide-by-5 holds (V) of one run.
 
@@ -83,11 +90,7 @@ def count_run(columns, vdd):
         # every decision after the first launch of a divide-by-5 segment is a divide-by-5 one,
         # and a window that the record cuts is left out
         if modulus == 5 and launches:
-            closing = edges.first_after(po_edges, launches[-1])
-            window_end = closing if closing is not None else time[-1]
-            for decision in decisions:
-                if not launches[0] < decision < window_end:
-                    continue
+            for decision in segment_decisions(decisions, launches, po_edges, time[-1]):
                 clock = edges.last_before(clock_edges, decision)
                 end = edges.first_after(clock_starts, decision)
                 if clock is None or end is None:
@@ -102,11 +105,7 @@ def count_run(columns, vdd):
 
         # every decision after the first launch of a divide-by-4 segment is a divide-by-4 one
         if modulus == 4 and launches:
-            closing = edges.first_after(po_edges, launches[-1])
-            window_end = closing if closing is not None else time[-1]
-            for decision in decisions:
-                if not launches[0] < decision < window_end:
-                    continue
+            for decision in segment_decisions(decisions, launches, po_edges, time[-1]):
                 clock = edges.last_before(clock_edges, decision)
                 end = edges.first_after(ripple_ends, clock) if clock is not None else None
                 following = edges.first_after(decisions, decision)
