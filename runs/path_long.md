@@ -6,5 +6,5 @@ The runs simulate the extracted layouts of follower, prescaler, pump, sg13g2_buf
 
 | Run | Corner | errors | compares | po_periods | div5_margin_ns | div5_early_ns | phase_error_ns | charge_error_pct | analog_uw | CPU s | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| path_long_860 | typ_1p20V_27C | 0 | 3 | 461 | 3.7212 | 0.3657 | 1.9351 | 2.8435 | 136.516 | 3135 | complete |
-| path_long_960 | typ_1p20V_27C | 0 | 3 | 511 | 3.2956 | 0.3658 | 1.9979 | 2.9028 | 139.701 | 3241 | complete |
+| path_long_860 | typ_1p20V_27C | 0 | 3 | 461 | 3.7003 | 0.3699 | 1.9377 | 1.9941 | 137.456 | 2274 | complete |
+| path_long_960 | typ_1p20V_27C | 0 | 3 | 511 | 3.2704 | 0.3703 | 2.0008 | 2.0648 | 140.745 | 2365 | complete |
