@@ -268,8 +268,10 @@ schematics, unless the row says otherwise.
        an inverter, alike on the UP and DN sides, so it acts only in test
        mode. test_mode and pfd_timing take their pumping references from the
        PFD (a REF edge with FB low, an FB edge with REF low, started from
-       RESETN low). The idle current is now 4.7 pA to 0.18 nA, the reset
-       delay moved by at most 1.5 ps and the skew by under 0.002 ps.
+       RESETN low). With TEST tied to VSS the idle current is now 0.0013 to
+       0.31 nA, most of it the leakage of the off switch from TEST to the
+       pump's sense node. The reset delay moved by at most 1.5 ps and the
+       skew by under 0.002 ps.
      - test_pins_idle (project row test_pins_idle, at most 0.43 nA at every
        corner) and the planted fault fault_pfd_force; test_mode (row
        test_current) and pfd_timing
@@ -281,7 +283,7 @@ schematics, unless the row says otherwise.
      - minor
      - The average runs while CP_OUT rises from 0.15 to 0.3 V (128 to 166 ns,
        opening 120 to 183 ns after the supply ramp ends), and the testbench
-       prints the window's CP_OUT range. 18.67 to 20.27 uA over the corners.
+       prints the window's CP_OUT range. 18.68 to 20.27 uA over the corners.
      - pump_start (project row pump_startup, every corner)
    * - R3
      - model_agreement was a fit, not a prediction
@@ -300,7 +302,7 @@ schematics, unless the row says otherwise.
        CCOMP went from 2 to 4 pF and SD's track now runs between nets at the
        output level, which cut the loss at typical from 1.62 to 0.88 fC.
      - The model bench at every corner (model_agreement, worst held-out
-       compare 0.98% to 1.29%)
+       compare 1.04% to 1.32%)
    * - R4
      - IBIAS was described as a plain NMOS diode
      - The pin feeds about 20 kOhm of rppd before the diode, and drives the
@@ -343,3 +345,55 @@ schematics, unless the row says otherwise.
        pumping side changed (with R1).
      - doc/notes.md (Testbenches); test_pins_idle, test_mode, the model
        bench
+
+Review of the repairs
+---------------------
+
+The repairs R1 to R6 were read through their netlists, testbenches and notes,
+tried in short runs of one testbench at one corner, and the README's commands
+were run in a fresh clone with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 20 16
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The sense select's off device takes the hold budget from CP_OUT
+     - With TEST tied to VSS and TM_MEAS low, the off NMOS from TEST to the
+       replica's sense gate conducts its subthreshold current from CP_OUT:
+       -0.27 nA at 0.3 V and -0.35 nA at 0.4 V at fast, 1.32 V, 85 C, 63 to
+       83% of the 0.43 nA that hold and power-down may leak.
+     - serious
+     - Not fixed yet. It is taken up with the power-down and hold modes,
+       whose leakage rows at 0.3 and 0.4 V it would fail. test_pins_idle
+       reads it today at 0.35 V (0.31 nA at fast, 85 C).
+     - test_pins_idle; the modes' leakage rows, once built
+   * - L2
+     - The charge under mismatch has lost a third of its margin
+     - net_charge_mismatch moved from 10.3% to 12.1% when the test-pin gates
+       shifted the mismatch draws, with no change in its path. The common
+       fixed charge of the +-500 ps pair has a sigma of about 0.48 fC, and
+       the REF to FB skew explains only about 0.11 fC of it.
+     - minor
+     - Not fixed yet. It is taken up when the PFD and the test switches are
+       drawn, because their extraction changes the draws again.
+     - net_charge_mismatch (30 samples at typical)
+   * - L3
+     - The README's main command failed in a fresh clone
+     - ``make path`` with an empty HOME stopped after 12 s on a missing
+       build/gds/prescaler.gds, because path and path-long did not draw the
+       layouts that signoff/auric_pump.toml simulates.
+     - serious
+     - path and path-long depend on every layout that the configuration
+       names. ``make path`` in a fresh clone with an empty HOME now runs to
+       its figures.
+     - tests/test_readme_targets.py, which dry-runs every ``make`` command
+       of the README and fails on a simulated layout that the target does
+       not draw
+

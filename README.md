@@ -20,36 +20,39 @@ The prescaler is a ring of five dynamic inverters whose headers and footers the 
 
 ## Results
 
-Figures from the CI run of `signoff run` on each configuration in signoff/. The prescaler, pump and follower are simulated from their extracted layouts (capacitance only), and so are the kit's standard cells, from the kit's own layout. The PFD and the test switches are schematics. Each result is the worst over the corners (and samples) that its row runs at.
+Figures from the CI run of commit 186b970 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on each configuration in signoff/). The prescaler, pump and follower are simulated from their extracted layouts (capacitance only), and so are the kit's standard cells, from the kit's own layout. The PFD and the test switches are schematics. Each result is the worst over the corners (and samples) that its row runs at.
 
 | Row | Figure (bench) | Limit | Worst result | Where | Source |
 |---|---|---|---|---|---|
 | divide_860 | errors (path_860) | 0 | 0 | every corner | extracted core |
 | divide_960 | errors (path_960) | 0 | 0 | every corner | extracted core |
-| function_corners | charge_error_pct (path_960) | 15% | 4.45% | slow, 1.05 V, -40 C | extracted core |
-| function_typical | charge_error_pct (path_915) | 15% | 2.89% | typical, 1.2 V, 27 C | extracted core |
-| analog_power | analog_uw (path_915) | 300 uW | 139.7 uW | typical, 1.2 V, 27 C | extracted core |
+| function_corners | charge_error_pct (path_960) | 15% | 4.64% | slow, 1.05 V, -40 C | extracted core |
+| function_typical | charge_error_pct (path_915) | 15% | 2.07% | typical, 1.2 V, 27 C | extracted core |
+| analog_power | analog_uw (path_915) | 300 uW | 140.7 uW | typical, 1.2 V, 27 C | extracted core |
 | prescaler_mismatch | errors (prescaler_1g) | 0 | 0 | both slow corners, 30 samples each | extracted prescaler |
 | prescaler_startup | errors (prescaler_start) | 0 | 0 | every corner | extracted prescaler |
 | pump_mismatch | mismatch_pct (pump_dc) | 4% | -0.67% to 0.57% | slow -40 C and fast 85 C | extracted pump and follower |
 | pump_mismatch_3sigma | mismatch_pct (pump_dc) | 6% | 2.45% | typical, mean plus 3 sigma of 30 samples | extracted pump and follower |
-| net_charge | error_pct (pump_charge) | 15% | 6.04% | fast, 1.32 V, 85 C | extracted core |
+| net_charge | error_pct (pump_charge) | 15% | 6.07% | fast, 1.32 V, 85 C | extracted core |
 | test_current | error_pct (test_mode) | 2% | 0.011% | fast, 1.32 V, 85 C | extracted core |
-| follower_stability | phase_margin_deg (follower_loop) | 60 deg minimum | 85.5 deg | fast, 1.32 V, -40 C, 0.4 V | extracted pump and follower |
-| prescaler_ripple (project) | ripple_margin_ps (prescaler_1g) | 0 ps minimum | 148.8 ps | slow, -40 C, 30 samples | extracted prescaler |
-| pump_startup (project) | up_ua (pump_start) | 18 to 22 uA | 19.24 to 21.37 uA | slow -40 C and fast 85 C | extracted pump and follower |
-| charge_settled (project) | settled_pct (charge_settled) | 98% minimum | 99.44% | slow, 1.05 V, 85 C | extracted core |
-| net_charge_mismatch (project) | error_pct (charge_mismatch) | 15% | 10.3% | typical, mean plus 3 sigma of 30 samples | extracted core |
+| follower_stability | phase_margin_deg (follower_loop) | 60 deg minimum | 88.7 deg | fast, 1.32 V, -40 C, 0.4 V | extracted pump and follower |
+| prescaler_ripple (project) | ripple_margin_ps (prescaler_1g) | 0 ps minimum | 134.4 ps | slow, -40 C, 30 samples | extracted prescaler |
+| prescaler_860 (project) | errors (prescaler_1g at 860 MHz) | 0 | 0 | every corner | extracted prescaler |
+| prescaler_860_mismatch (project) | errors (prescaler_1g at 860 MHz) | 0 | 0 | fast, 1.32 V, 85 C, 30 samples | extracted prescaler |
+| pump_startup (project) | up_ua (pump_start) | 18 to 22 uA | 18.68 to 20.27 uA | slow -40 C and fast 85 C | extracted pump and follower |
+| charge_settled (project) | settled_pct (charge_settled) | 98% minimum | 99.26% | fast, 1.32 V, 85 C | extracted core |
+| net_charge_mismatch (project) | error_pct (charge_mismatch) | 15% | 12.1% | typical, mean plus 3 sigma of 30 samples | extracted core |
 | bias_loop_stability (project) | phase_margin_deg (bias_loop) | 60 deg minimum | 84.0 deg | slow, 1.05 V, 85 C, 0.3 V | extracted pump and follower |
-| pfd_reset_delay (project) | reset_delay_ps (pfd_timing) | 250 to 1000 ps | 326 to 862 ps | fast -40 C and slow 85 C | schematic |
+| pfd_reset_delay (project) | reset_delay_ps (pfd_timing) | 250 to 1000 ps | 324 to 863 ps | fast -40 C and slow 85 C | schematic |
 | pfd_skew (project) | skew_ps (pfd_timing) | 10 ps | -0.26 ps | slow, 1.05 V, 85 C | schematic |
 | pfd_short_fb (project) | short_fb_left_frac (pfd_timing) | 0.1 | 3.8e-6 | fast, 1.32 V, 85 C | schematic |
+| test_pins_idle (project) | idle_na (test_pins_idle) | 0.43 nA | 0.31 nA | fast, 1.32 V, 85 C | extracted core |
 | prescaler_division (prescaler alone) | errors (prescaler_1g) | 0 | 0 | every corner | extracted prescaler |
 | pump_alone_mismatch (pump alone) | mismatch_pct (pump_alone) | 4% | 0.67% | slow, 1.05 V, -40 C | extracted pump |
-| follower_alone_stability (follower alone) | phase_margin_deg (follower_alone) | 60 deg minimum | 85.6 deg | fast, 1.32 V, -40 C, 0.4 V | extracted follower |
-| model_agreement | charge_error_pct (model) | 5% | 1.89% | fast, 1.32 V, 85 C | model against the extracted core |
-| model_ideal_charge (project) | ideal_error_pct (model) | 15% | 6.32% | fast, 1.32 V, 85 C | model, parameters from the extracted core |
-| hop_settling (stretch) | settle_us (model) | 500 us | 37.7 us | fast, 1.32 V, 85 C | model, parameters from the extracted core |
+| follower_alone_stability (follower alone) | phase_margin_deg (follower_alone) | 60 deg minimum | 88.9 deg | slow, 1.05 V, -40 C, 0.4 V | extracted follower |
+| model_agreement | charge_error_pct (model) | 5% | 1.32% | fast, 1.32 V, 85 C | model against the extracted core |
+| model_ideal_charge (project) | ideal_error_pct (model) | 15% | 5.83% | fast, 1.32 V, 85 C | model, parameters from the extracted core |
+| hop_settling (stretch) | settle_us (model) | 500 us | 36.7 us | typical and fast | model, parameters from the extracted core |
 | logic_bench | failures (counter_bench) | 0 | 0 | once | RTL around the model |
 | logic_reset | unknown_outputs (counter_reset) | 0 | 0 | once | RTL |
 | logic_setup_slack | setup_slack_ns (counter_flow) | 0 ns minimum | 0.636 ns | kit's slow Liberty, 5% derate | routed netlist |
@@ -61,17 +64,20 @@ Some budgets of the design are printed by the testbenches and gated by no row:
 
 | Budget | Target | Result | Testbench |
 |---|---|---|---|
-| Absolute pump current at 0.35 V | within 1% of 20 uA | UP 19.26 to 20.53 uA, DN 19.38 to 20.47 uA (-3.7% at slow, -40 C to +2.7% at fast, 85 C), not met | pump_charge |
-| REF to FB skew under mismatch | 10 ps | sigma 5.8 ps, -10.5 to 15.6 ps, 2 of 30 samples over 10 ps, not met | charge_mismatch |
-| Divide-by-4 ripple | n(m+1) at 10% of VDD within 350 ps | 177 to 201 ps in 30 samples at each slow corner | prescaler_1g |
-| DIV5 margin to the next decision half period | 1 ns | 1.33 ns (path_960, slow, -40 C, counters' delay 1.5 ns), 2.83 ns (path_860, slow, -40 C, 1 ps) | path_960, path_860 |
+| Absolute pump current at 0.35 V | within 1% of 20 uA | UP 19.26 to 20.53 uA, DN 19.38 to 20.47 uA (-3.7% at slow, -40 C to +2.6% at fast, 85 C), not met | pump_charge |
+| REF to FB skew under mismatch | 10 ps | sigma 5.6 ps, -10.1 to 15.6 ps, 2 of 30 samples over 10 ps, not met | charge_mismatch |
+| Divide-by-4 ripple | n(m+1) at 10% of VDD within 350 ps | 189 to 216 ps in 30 samples at each slow corner, 1000 MHz | prescaler_1g |
+| Hold of n(m+1) in a divide-by-5 decision | no fall | at least 92.1% of VDD in 30 samples at 860 MHz, fast, 85 C, and 98.4% at the slow corners, 1000 MHz | prescaler_1g |
+| DIV5 margin to the next decision half period | 1 ns | 1.30 ns (path_960, slow, -40 C, counters' delay 1.5 ns), 2.80 ns (path_860, slow, -40 C, 1 ps) | path_960, path_860 |
 | Follower tail headroom at 0.4 V, 1.05 V, slow, -40 C | above zero | 33 mV idle | follower_loop |
 
-The charge rows hold with the absolute current error. Extraction widened the spread of the +-500 ps charge error under mismatch (sigma 2.1% against 1.4% on the first schematic), because a few samples carry up to about 1 fC of fixed charge per compare, which doc/notes.md describes.
+The charge rows hold with the absolute current error. Extraction widened the spread of the +-500 ps charge error under mismatch (sigma 2.1% against 1.4% on the first schematic), because a few samples carry up to about 1 fC of fixed charge per compare, which doc/notes.md describes. The gates added to the PFD for the test pins changed the mismatch draws of the blocks after it, and the 3-sigma figure moved from 10.3% to 12.1% with them.
 
-The long runs of `make path-long` (runs/path_long.md, typical) cover two whole compare cycles at N = 860 and N = 960 with the carrier at N times the reference, with the counters' present RTL (both synchronisers), on the extracted core and kit cells with the PFD and the test switches as schematics. Both divide without error over 461 and 511 prescaler periods and three compares, with charge errors of 2.8% and 2.9% at about 2 ns of phase error.
+The prescaler divides correctly from a few MHz up to 1444 MHz at slow, -40 C and up to about 3.7 GHz at the fast corners, on nominal devices (`make prescaler-range`, runs/prescaler_range.md). At fast, 85 C its lowest correct carrier is 52 MHz, where the floating ring nodes leak away over a long half period.
 
-Every row is met, signoff/pending is empty, and `signoff run` ends SIGNOFF PASS on all four configurations. The four planted faults are caught: fault_circuit_ring (a ring closed at the wrong stage) by prescaler_division, fault_layout (a modulus switch across the wrong header, drawn and netlisted alike) by LVS, fault_circuit_pump (an UP source with 6 fingers instead of 8) by model_ideal_charge at 48% to 75%, and fault_logic (the swallow count taken as N mod 4) by logic_bench with 683 failures. The whole CI run took 29 minutes on 8 cores, and the benches of signoff/auric_pump.toml took 175 CPU-minutes of it.
+The long runs of `make path-long` (runs/path_long.md, typical) cover two whole compare cycles at N = 860 and N = 960 with the carrier at N times the reference, on the extracted core and kit cells with the PFD and the test switches as schematics. They were run again on the circuits of commit 186b970, with the prescaler's keeper and the gated test pins. Both divide without error over 461 and 511 prescaler periods and three compares, with charge errors of 2.0% and 2.1% at about 2 ns of phase error.
+
+Every row is met, signoff/pending is empty, and `signoff run` ends SIGNOFF PASS on all four configurations. The five planted faults are caught: fault_circuit_ring (a ring closed at the wrong stage) by prescaler_division with 10 errors, fault_layout (a modulus switch across the wrong header, drawn and netlisted alike) by LVS, fault_circuit_pump (an UP source with 6 fingers instead of 8) by model_ideal_charge at 46% to 74%, fault_pfd_force (TM_UP and TM_DN taken to the PFD's output gates without TM_MEAS) by test_pins_idle at 7.0 to 124 nA, and fault_logic (the swallow count taken as N mod 4) by logic_bench with 683 failures. The CI run of commit 186b970 took 22.5 minutes on 8 cores with nothing else running. The benches of signoff/auric_pump.toml took 122 CPU-minutes of it, the largest shares being path_860 and path_960 (23 CPU-minutes each), prescaler_1g (18), the model bench (12) and charge_mismatch (11), and the planted faults took 5 minutes.
 
 runs/crossed_corners.md records one run of each block's shortest testbench (prescaler_1g, pfd_timing, pump_dc, pump_start, test_mode, follower_loop and bias_loop) at ten crossings of the specification's ranges that the locked corners leave out: slow devices at 1.32 V and -40 C, fast devices at 1.05 V and 85 C, slow devices with best-case passives and fast devices with worst-case passives at both temperatures, and the skewed sf and fs corners at 1.05 V, -40 C and at 1.32 V, 85 C. The prescaler runs there at 860 and at 1000 MHz. `make crossed` renews it. Every block works and meets its rows there. The widest figures are a pump mismatch of 0.74% (fast devices, worst-case passives, 85 C), a divide-by-4 ripple margin of 139 ps (slow devices, best-case passives, -40 C, both carriers), 84.4 degrees in the bias loop and 18.63 uA at pump start-up (slow devices, best-case passives, -40 C). test_mode needed a smaller gmin to find its operating point at sf, 1.05 V, -40 C (doc/notes.md, Testbenches).
 
@@ -128,8 +134,8 @@ You need the tools of this machine: ngspice 45 with Verilator cosimulation, xsch
 
 | Command | What it does |
 |---|---|
-| `make path` | Builds the netlists and the counters, then runs the whole path at typical with N = 915 and prints division errors, the compare's charge error and the analog power |
-| `make test` | What CI runs: builds everything, runs the tests of the measurement scripts, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the CPU time of each bench |
+| `make path` | Builds the netlists, the counters and the three drawn cells, then runs the whole path at typical with N = 915 and prints division errors, the compare's charge error and the analog power (about 8 minutes in a fresh clone) |
+| `make test` | What CI runs: builds everything, runs the tests of the measurement scripts and of the Makefile's README targets, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the CPU time of each bench |
 
 `make datasheet` runs the datasheet's testbenches into build/datasheet/, draws its curves into doc/ (it installs matplotlib into build/venv) and writes doc/datasheet.md from the values of the last `signoff run` of each configuration (SIGNOFF_OUT and RUN name another run). `make crossed` runs the crossed corners. `make flow` takes the counters through the kit's OpenROAD flow into build/flow/ (about 2 minutes on 2 cores) and prints their worst setup and hold slack over the slow and fast corners, the routing violations and the clock-to-DIV5 delay. `make layout` draws the three core cells into build/gds/, and `make layout-png` renews the pictures in doc/. `make path-long` runs two whole compare cycles at N = 860 and N = 960 at typical (about an hour of CPU each) and writes its table to runs/path_long.md. `make prescaler-range` sweeps the carrier of the extracted prescaler from 1 to 6000 MHz at each corner on nominal devices (about 35 CPU-minutes) and writes the lowest and highest correct carrier to runs/prescaler_range.md.
 
@@ -186,15 +192,19 @@ The loop starts with every filter capacitor at 0.35 V (915.5 MHz) and must lock 
 
 REF-leading compares still lose a little charge that the model does not carry (0.7 to 1.1 fC at +5 ns and 1.3 to 2.4 fC at +20 ns). While UP pumps, the follower feeds the idle DN sink alone and DUMP sags, SD follows it through the DN dump switch, and when DN switches to CP_OUT the charge that raises SD again comes from CP_OUT. The follower's 4 pF compensation capacitor halves the sag against the first 2 pF, and doc/notes.md (Model) gives the trace.
 
-These figures come from the model bench in the CI run of `signoff run`. The pump, the follower and the kit's cells are extracted, and the PFD and the test switches are schematics.
+These figures come from the model bench in the CI run of commit 186b970. The pump, the follower and the kit's cells are extracted, and the PFD and the test switches are schematics.
 
-| Corner | I_UP | I_DN | T_RESET | T_SKEW | Q_FIXED_UP | Q_FIXED_DN | I_LEAK | charge_error_pct (worst compare) | ideal_error_pct | settle_us |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typical, 1.2 V, 27 C | 20.049 uA | 20.061 uA | 493.0 ps | -0.25 ps | -0.174 fC | -0.119 fC | 10.4 pA | 1.59% (+5 ns) | 1.56% | 36.7 |
-| slow, 1.05 V, -40 C | 19.257 uA | 19.382 uA | 842.2 ps | -0.18 ps | 0.183 fC | 0.184 fC | 4.7 pA | 1.24% (+5 ns) | 3.85% | 35.8 |
-| slow, 1.05 V, 85 C | 19.747 uA | 19.819 uA | 847.9 ps | -0.17 ps | 0.024 fC | 0.073 fC | 14.2 pA | 1.46% (+5 ns) | 1.62% | 35.8 |
-| fast, 1.32 V, -40 C | 20.268 uA | 20.228 uA | 318.0 ps | -0.14 ps | -0.238 fC | -0.234 fC | 33.9 pA | 1.61% (+5 ns) | 3.28% | 36.7 |
-| fast, 1.32 V, 85 C | 20.534 uA | 20.467 uA | 351.2 ps | -0.04 ps | -0.273 fC | -0.365 fC | -181.7 pA | 1.89% (+5 ns) | 6.32% | 37.7 |
+The loop locks to channel 915 in 151 to 160 us at every corner. G_UP and G_DN are given as the change of the current per 100 mV of output.
+
+| Corner | I_UP | I_DN | G_UP | G_DN | T_RESET | T_SKEW | Q_FIXED_UP | Q_FIXED_DN | I_LEAK | charge_error_pct (worst compare) | ideal_error_pct | settle_us |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical, 1.2 V, 27 C | 20.054 uA | 20.061 uA | 2.97% | 3.29% | 503.9 ps | -0.18 ps | -0.076 fC | -0.143 fC | 15.1 pA | 1.04% (+2 ns, 0.4 V) | 1.78% | 36.7 |
+| slow, 1.05 V, -40 C | 19.259 uA | 19.382 uA | 2.47% | 2.66% | 863.1 ps | -0.17 ps | 0.242 fC | 0.143 fC | 4.7 pA | 1.20% (-1 ns, 0.3 V) | 3.42% | 35.8 |
+| slow, 1.05 V, 85 C | 19.753 uA | 19.819 uA | 2.02% | 2.50% | 867.8 ps | -0.21 ps | 0.105 fC | 0.028 fC | 19.6 pA | 1.04% (-1 ns, 0.3 V) | 0.79% | 35.8 |
+| fast, 1.32 V, -40 C | 20.271 uA | 20.228 uA | 3.65% | 3.85% | 325.6 ps | -0.11 ps | -0.099 fC | -0.227 fC | 34.9 pA | 1.18% (+2 ns, 0.4 V) | 3.27% | 36.7 |
+| fast, 1.32 V, 85 C | 20.541 uA | 20.465 uA | 2.72% | 3.03% | 359.4 ps | -0.11 ps | -0.150 fC | -0.381 fC | 75.0 pA | 1.32% (+2 ns, 0.4 V) | 5.83% | 36.7 |
+
+I_LEAK is taken with TEST at 0.35 V. With TEST at VSS the off switch from TEST to the pump's sense node draws about 0.3 nA from CP_OUT at fast, 85 C (doc/notes.md, Testbenches), which moves a compare's charge by less than 0.03 fC in its window.
 
 ## Where things are
 

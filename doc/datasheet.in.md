@@ -67,11 +67,11 @@ IBIAS feeds about 20 kOhm of rppd before the NMOS diode that sets VBN, and the s
 | fast, 1.32 V, -40 C | 0.495 V | 183 mV | 0.966 | 0.969 |
 | fast, 1.32 V, 85 C | 0.455 V | 186 mV | 0.958 | 0.959 |
 
-These figures come from pump_dc at 0.35 V output with 10 uA of bias, in the CI run of `signoff run` (extracted pump and follower). The sensitivity is taken from the currents at 9, 10 and 11 uA.
+These figures come from pump_dc at 0.35 V output with 10 uA of bias, in the CI run of commit 186b970 (extracted pump and follower). The sensitivity is taken from the currents at 9, 10 and 11 uA.
 
 ## Prescaler range
 
-The extracted prescaler divides correctly over a band much wider than the specified 860 to 1000 MHz. The range below was found on nominal devices by `make prescaler-range` and is recorded in runs/prescaler_range.md. The upper end is set by the divide-by-4 ripple, and the lower end by leakage from the floating ring nodes over a long half period.
+The extracted prescaler divides correctly over a band much wider than the specified 860 to 1000 MHz. The range below was found on nominal devices by `make prescaler-range` on commit a99048c, whose prescaler is the one delivered, and is recorded in runs/prescaler_range.md. The upper end is set by the divide-by-4 ripple, and the lower end by leakage from the floating ring nodes over a long half period.
 
 | Corner | Lowest correct carrier | Highest correct carrier |
 |---|---|---|
@@ -97,7 +97,7 @@ To measure the pump current on a tester:
 
 The forced current equals the pumping current at CP_OUT within 2%. While TM_MEAS is high the pump's replica senses TEST instead of CP_OUT, so CP_OUT may stay on the discharged loop filter.
 
-TM_UP and TM_DN are gated by TM_MEAS inside the PFD, so a test pin that is left high in normal operation does not pump. With both pins high and TM_MEAS low, the current into CP_OUT stays below the test_pins_idle limit of 0.43 nA (2 mV/ms on the loop filter) whether RESETN is high or low. That figure is taken with TEST tied to VSS, the worst case for the leakage of the off switch that joins TEST to the pump's sense node (0.31 nA at fast, 1.32 V, 85 C).
+TM_UP and TM_DN are gated by TM_MEAS inside the PFD, so a test pin that is left high in normal operation does not pump. With both pins high and TM_MEAS low, the current into CP_OUT stays below the test_pins_idle limit of 0.43 nA (2 mV/ms on the loop filter) whether RESETN is high or low. That figure is taken with TEST tied to VSS, the worst case for the leakage of the off switch that joins TEST to the pump's sense node (0.31 nA at fast, 1.32 V, 85 C in the CI run of commit 186b970).
 
 | TM_MEAS | TM_UP | TM_DN | Current at TEST |
 |---|---|---|---|
@@ -124,7 +124,7 @@ The rows come from `signoff run signoff/auric_pump.toml` and hold at the five co
 
 ## Curves
 
-Each curve was made by `make datasheet`, which runs the named testbench with `signoff sim` and plots its output.
+Each curve was made by `make datasheet` on commit 186b970, which runs the named testbench with `signoff sim` and plots its output.
 
 ![Prescaler waveforms](datasheet_prescaler.png)
 

@@ -32,13 +32,13 @@ The PFD is tri-state. REF and FB reach it through identical kit buffers and inpu
 | VSS | ground | |
 | CK | input | Carrier from the VCO buffer, rail to rail |
 | REF | input | 1 MHz reference |
-| IBIAS | input | Bias current of 10 uA, fed into the pin and sunk by an NMOS diode |
+| IBIAS | input | Bias current of 10 uA, fed into the pin and sunk through about 20 kOhm of rppd by an NMOS diode (see Bias) |
 | RESETN | input | Active low. Clears the counters, forces divide-by-4 and holds the PFD in reset |
 | CH6 to CH0 | input | Channel word, N = 860 + CH. Words above 100 give N = 960 |
-| TM_UP, TM_DN | input | Static. Force the UP or DN current on in test mode |
+| TM_UP, TM_DN | input | Static. Force the UP or DN current on while TM_MEAS is high, and do nothing while it is low |
 | TM_MEAS | input | Static. Test mode: steers the pump to TEST and holds the PFD in reset |
 | CP_OUT | analog | Pump output into the loop filter |
-| TEST | analog | Test pin |
+| TEST | analog | Test pin. In normal operation tie it to VSS or leave it open |
 
 ## Operating conditions
 
@@ -56,6 +56,32 @@ The PFD is tri-state. REF and FB reach it through identical kit buffers and inpu
 
 The whole-path testbenches run with the third-order passive loop filter of spice/loop_filter.spice, built from the kit's rppd and cap_cmim: R1 = 56 kOhm in series with C1 = 200 pF, C2 = 12 pF at CP_OUT, and R3 = 20 kOhm with C3 = 3 pF to the VCO's tuning node. With 20 uA, N = 915 and a VCO that spans 25 MHz over 0.3 to 0.4 V, its open-loop gain, computed from these values, crosses unity at 46 kHz with 59 degrees of phase margin.
 
+## Bias
+
+IBIAS feeds about 20 kOhm of rppd before the NMOS diode that sets VBN, and the same pin drives the gate of the start-up floor device. The pin therefore sits about 0.2 V above VBN. Your bias source must keep its output impedance high up to the pin voltage of the table below. The pumping current follows IBIAS almost in proportion.
+
+| Corner | V(IBIAS) | V(IBIAS) - V(VBN) | UP current per IBIAS, %/% | DN current per IBIAS, %/% |
+|---|---|---|---|---|
+| typical, 1.2 V, 27 C | 0.531 V | 205 mV | 0.967 | 0.967 |
+| slow, 1.05 V, -40 C | 0.608 V | 223 mV | 0.972 | 0.972 |
+| slow, 1.05 V, 85 C | 0.570 V | 227 mV | 0.968 | 0.964 |
+| fast, 1.32 V, -40 C | 0.495 V | 183 mV | 0.966 | 0.969 |
+| fast, 1.32 V, 85 C | 0.455 V | 186 mV | 0.958 | 0.959 |
+
+These figures come from pump_dc at 0.35 V output with 10 uA of bias, in the CI run of commit 186b970 (extracted pump and follower). The sensitivity is taken from the currents at 9, 10 and 11 uA.
+
+## Prescaler range
+
+The extracted prescaler divides correctly over a band much wider than the specified 860 to 1000 MHz. The range below was found on nominal devices by `make prescaler-range` on commit a99048c, whose prescaler is the one delivered, and is recorded in runs/prescaler_range.md. The upper end is set by the divide-by-4 ripple, and the lower end by leakage from the floating ring nodes over a long half period.
+
+| Corner | Lowest correct carrier | Highest correct carrier |
+|---|---|---|
+| typical, 1.2 V, 27 C | 2.2 MHz | 2556 MHz |
+| slow, 1.05 V, -40 C | 1 MHz or lower (the lowest run) | 1444 MHz |
+| slow, 1.05 V, 85 C | 1.7 MHz | 1556 MHz |
+| fast, 1.32 V, -40 C | 1 MHz or lower (the lowest run) | 3778 MHz |
+| fast, 1.32 V, 85 C | 52 MHz | 3667 MHz |
+
 ## Programming and reset
 
 The channel word sets N = 860 + CH. CH is asynchronous to the carrier. The counters pass it through a two-stage synchroniser and take a word at the reload only once it has held for two PO edges, so a new word takes effect at the first reload that comes at least three PO edges (12 carrier cycles) after it changes, and a compare never mixes S and M from two words. You can change CH at any time.
@@ -72,9 +98,11 @@ To measure the pump current on a tester:
 
 The forced current equals the pumping current at CP_OUT within 2%. While TM_MEAS is high the pump's replica senses TEST instead of CP_OUT, so CP_OUT may stay on the discharged loop filter.
 
+TM_UP and TM_DN are gated by TM_MEAS inside the PFD, so a test pin that is left high in normal operation does not pump. With both pins high and TM_MEAS low, the current into CP_OUT stays below the test_pins_idle limit of 0.43 nA (2 mV/ms on the loop filter) whether RESETN is high or low. That figure is taken with TEST tied to VSS, the worst case for the leakage of the off switch that joins TEST to the pump's sense node (0.31 nA at fast, 1.32 V, 85 C in the CI run of commit 186b970).
+
 | TM_MEAS | TM_UP | TM_DN | Current at TEST |
 |---|---|---|---|
-| 0 | x | x | none, the pump works into CP_OUT |
+| 0 | x | x | none, the pump works into CP_OUT and TM_UP and TM_DN are ignored |
 | 1 | 1 | 0 | forced UP current, sourced |
 | 1 | 0 | 1 | forced DN current, sunk |
 | 1 | 1 | 1 | both, about zero net |
@@ -91,39 +119,42 @@ The forced current equals the pumping current at CP_OUT within 2%. While TM_MEAS
 
 ## Characteristics
 
-The table was generated by tools/datasheet.py from the values that signoff wrote in the CI run of .ci/run on commit f039521, on a clean clone on 2026-12-20. Min and Max run over every corner, sample and output level of the row, and Typ is the nominal value at typ_1p20V_27C.
+The table was generated by tools/datasheet.py from the values that signoff wrote in the CI run of commit 186b970 (.ci/run on a clean clone with an empty HOME). Min and Max run over every corner, sample and output level of the row, and Typ is the nominal value at typ_1p20V_27C.
 
 | Row | Description | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | divide_860 | Divide by 860 across swallow-to-main handover and reload, 300 carrier cycles at 1000 MHz, core extracted | 0 | 0 | 0 | at most 0 |  | extracted core |
 | divide_960 | Divide by 960 across swallow-to-main handover and reload, 300 carrier cycles at 1000 MHz, core extracted | 0 | 0 | 0 | at most 0 |  | extracted core |
-| function_corners | Whole path at every corner: charge of the compare inside the divide-by-960 run, against 20 uA times its phase error | 0.1221 | 0.9645 | 4.446 | at most 15 | % | extracted core |
-| function_typical | Whole path at typical, N = 915 with a 915 MHz carrier: charge of one compare against 20 uA times its phase error | 2.891 | 2.891 | 2.891 | at most 15 | % | extracted core |
+| function_corners | Whole path at every corner: charge of the compare inside the divide-by-960 run, against 20 uA times its phase error | 0.1097 | 1.123 | 4.638 | at most 15 | % | extracted core |
+| function_typical | Whole path at typical, N = 915 with a 915 MHz carrier: charge of one compare against 20 uA times its phase error | 2.067 | 2.067 | 2.067 | at most 15 | % | extracted core |
 | prescaler_mismatch | Divide-by-4 and divide-by-5 at 1000 MHz, 1.05 V, slow, -40 C and 85 C, every one of 30 mismatch samples, core extracted | 0 |  | 0 | at most 0 |  | extracted prescaler |
 | prescaler_startup | Start-up: from forced wrong ring states, correct division once reset has held divide-by-4 | 0 | 0 | 0 | at most 0 |  | extracted prescaler |
 | pump_mismatch | Untrimmed UP/DN current mismatch, worst over outputs from 0.3 to 0.4 V, core extracted | -0.669 | 0.1703 | 0.5697 | at most 4 | % | extracted pump and follower |
 | pump_mismatch_3sigma | Untrimmed UP/DN current mismatch, mean plus 3 sigma over 30 samples, core extracted | -2.739 |  | 2.448 | at most 6 | % | extracted pump and follower |
-| net_charge | Net charge against 20 uA times the phase error, errors from 500 ps to 200 ns in both signs, output at 0.35 V | 2.108 | 2.108 | 6.043 | at most 15 | % | extracted core |
+| net_charge | Net charge against 20 uA times the phase error, errors from 500 ps to 200 ns in both signs, output at 0.35 V | 1.468 | 1.468 | 6.07 | at most 15 | % | extracted core |
 | test_current | Forced UP and DN currents at the test pin held at 0.35 V, against the pumping currents | 5.192e-05 | 0.0003491 | 0.0107 | at most 2 | % | extracted core |
-| analog_power | Analog power with a 915 MHz carrier, carrier drive included | 139.7 | 139.7 | 139.7 | at most 300 | uW | extracted core |
-| follower_stability | Phase margin of the follower loop with its real dump-node load, at outputs of 0.3 and 0.4 V | 85.47 | 86.26 to 86.88 | 87.3 | at least 60 | deg | extracted pump and follower |
-| model_agreement | Real-number model against the transistors on charge per compare, same corner | 1.243 | 1.587 | 1.892 | at most 5 | % | model, with parameters from the extracted core |
-| hop_settling (stretch) | Model loop with a 25 MHz VCO over 0.3 to 0.4 V: a 1 MHz channel hop settles within 10 kHz | 35.8 | 36.7 | 37.7 | at most 500 | us | model, with parameters from the extracted core |
+| analog_power | Analog power with a 915 MHz carrier, carrier drive included | 140.7 | 140.7 | 140.7 | at most 300 | uW | extracted core |
+| follower_stability | Phase margin of the follower loop with its real dump-node load, at outputs of 0.3 and 0.4 V | 88.75 | 89.23 to 89.7 | 89.95 | at least 60 | deg | extracted pump and follower |
+| model_agreement | Real-number model against the transistors on charge per compare, same corner | 1.039 | 1.04 | 1.315 | at most 5 | % | model, with parameters from the extracted core |
+| hop_settling (stretch) | Model loop with a 25 MHz VCO over 0.3 to 0.4 V: a 1 MHz channel hop settles within 10 kHz | 35.8 | 36.7 | 36.7 | at most 500 | us | model, with parameters from the extracted core |
 | logic_bench | Self-checking bench of the counters around the model | 0 | 0 | 0 | at most 0 |  | RTL around the model |
 | logic_reset | Reset test in Icarus: outputs that are unknown after reset | 0 | 0 | 0 | at most 0 |  | RTL |
 | logic_setup_slack | Worst setup slack of the routed counters, slow and fast corners, 5% derate | 0.6356 | 0.6356 | 0.6356 | at least 0 | ns | routed netlist |
 | logic_hold_slack | Worst hold slack of the routed counters, slow and fast corners, 5% derate | 0.1141 | 0.1141 | 0.1141 | at least 0 | ns | routed netlist |
 | logic_route | Detailed-route violations of the counters | 0 | 0 | 0 | at most 0 |  | routed netlist |
-| prescaler_ripple | Divide-by-4 ripple: n(m+1) below 10% of VDD within 350 ps of CK rising, margin to that budget in every mismatch sample, core extracted | 148.8 |  | 172.7 | at least 0 | ps | extracted prescaler |
-| pump_startup | Power-up with the loop filter discharged (CP_OUT and DUMP at 0 V): the pump sources its current into the filter with UP held on | 19.24 | 20.59 | 21.37 | at least 18, at most 22 | uA | extracted pump and follower |
-| charge_settled | Share of the charge of a +2 ns and a -2 ns compare that reaches the output within 10 ns of the later PFD edge, output held at 0.35 V, worse sign | 99.44 | 99.64 | 99.8 | at least 98 | % | extracted core |
-| net_charge_mismatch | Net charge of the +500 ps and -500 ps compares against 20 uA times the phase error, output held at 0.35 V, worse sign, mean plus 3 sigma over 30 samples | -2.556 |  | 10.29 | at most 15 | % | extracted core |
-| pfd_reset_delay | Shortest UP and DN pulse of the PFD: above the steering switches' full turn-on, short enough that overlap charge stays small | 326.1 | 502.8 | 862.3 | at least 250, at most 1000 | ps | schematic |
-| pfd_skew | DN rising minus UP rising when REF and FB reach their matched buffers together | -0.2555 | -0.1777 | -0.1045 | at least -10, at most 10 | ps | schematic |
-| bias_loop_stability | Phase margin of the pump's replica-bias loop (MNHOLD, level shift and VBP diode), opened at the diode's wire to VBP, at outputs of 0.3 and 0.4 V | 84.04 | 85.49 to 86.96 | 87.61 | at least 60 | deg | extracted pump and follower |
-| pfd_short_fb | DN after the reset that follows a 4 ns FB pulse leading REF by 20 ns (the counters' pulse width), as a share of VDD: the reset must clear the slave | 1.287e-09 | 6.402e-08 | 3.849e-06 | at most 0.1 |  | schematic |
+| prescaler_ripple | Divide-by-4 ripple: n(m+1) below 10% of VDD within 350 ps of CK rising, margin to that budget in every mismatch sample, core extracted | 134.4 |  | 160.7 | at least 0 | ps | extracted prescaler |
+| prescaler_860 | Divide-by-5 then divide-by-4 at 860 MHz, the bottom of the band, with a 45% high carrier through 1 kOhm, prescaler extracted | 0 | 0 | 0 | at most 0 |  | extracted prescaler |
+| prescaler_860_mismatch | Divide-by-5 then divide-by-4 at 860 MHz, 1.32 V, fast, 85 C, every one of 30 mismatch samples, prescaler extracted | 0 |  | 0 | at most 0 |  | extracted prescaler |
+| pump_startup | Power-up with the loop filter discharged (CP_OUT and DUMP at 0 V): the pump sources its current into the filter with UP held on | 18.68 | 19.56 | 20.27 | at least 18, at most 22 | uA | extracted pump and follower |
+| charge_settled | Share of the charge of a +2 ns and a -2 ns compare that reaches the output within 10 ns of the later PFD edge, output held at 0.35 V, worse sign | 99.26 | 99.42 | 99.52 | at least 98 | % | extracted core |
+| net_charge_mismatch | Net charge of the +500 ps and -500 ps compares against 20 uA times the phase error, output held at 0.35 V, worse sign, mean plus 3 sigma over 30 samples | -2.421 |  | 12.12 | at most 15 | % | extracted core |
+| pfd_reset_delay | Shortest UP and DN pulse of the PFD: above the steering switches' full turn-on, short enough that overlap charge stays small | 323.7 | 501.3 | 863 | at least 250, at most 1000 | ps | schematic |
+| pfd_skew | DN rising minus UP rising when REF and FB reach their matched buffers together | -0.2555 | -0.1795 | -0.1033 | at least -10, at most 10 | ps | schematic |
+| bias_loop_stability | Phase margin of the pump's replica-bias loop (MNHOLD, level shift and VBP diode), opened at the diode's wire to VBP, at outputs of 0.3 and 0.4 V | 84.05 | 85.44 to 86.93 | 87.73 | at least 60 | deg | extracted pump and follower |
+| pfd_short_fb | DN after the reset that follows a 4 ns FB pulse leading REF by 20 ns (the counters' pulse width), as a share of VDD: the reset must clear the slave | 1.497e-09 | 6.422e-08 | 3.849e-06 | at most 0.1 |  | schematic |
+| test_pins_idle | Current into CP_OUT held at 0.35 V with TM_UP and TM_DN high, TM_MEAS low and TEST tied to VSS, worse of RESETN released and RESETN held low. 0.43 nA drifts the 215 pF loop filter by 2 mV/ms | 0.001274 | 0.01032 | 0.3136 | at most 0.43 | nA | extracted core |
 | logic_gates | Self-checking testbench of the counters on the routed gate-level netlist from the flow | 0 | 0 | 0 | at most 0 |  | routed netlist |
-| model_ideal_charge | Charge of the model's +500 ps and -500 ps compares, with its parameters taken from the transistors at the same corner, against 20 uA times the phase error, worse sign | 1.563 | 1.563 | 6.317 | at most 15 | % | model, with parameters from the extracted core |
+| model_ideal_charge | Charge of the model's +500 ps and -500 ps compares, with its parameters taken from the transistors at the same corner, against 20 uA times the phase error, worse sign | 0.7936 | 1.781 | 5.833 | at most 15 | % | model, with parameters from the extracted core |
 
 The drawn prescaler alone, from signoff/prescaler.toml in the same run:
 
@@ -141,13 +172,13 @@ The drawn follower alone, from signoff/follower.toml in the same run:
 
 | Row | Description | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| follower_alone_stability | Phase margin of the unity-gain loop, follower extracted, on a bench bias (one 6/3 um PMOS diode at 2.5 uA) and the pump's idle dump legs, at outputs of 0.3 and 0.4 V | 85.59 | 86.39 to 87.02 | 87.43 | at least 60 | deg | extracted follower alone |
+| follower_alone_stability | Phase margin of the unity-gain loop, follower extracted, on a bench bias (one 6/3 um PMOS diode at 2.5 uA) and the pump's idle dump legs, at outputs of 0.3 and 0.4 V | 88.88 | 89.57 to 90.05 | 90.25 | at least 60 | deg | extracted follower alone |
 
 The rows come from `signoff run signoff/auric_pump.toml` and hold at the five corners typ_1p20V_27C, slow_1p05V_m40C, slow_1p05V_85C (slow devices, worst-case passives), fast_1p32V_m40C and fast_1p32V_85C (fast devices, best-case passives), unless the description names fewer. Extracted cells are simulated from their drawn layouts with capacitance only. The PFD and the test switches are schematics.
 
 ## Curves
 
-Each curve was made by `make datasheet`, which runs the named testbench with `signoff sim` and plots its output.
+Each curve was made by `make datasheet` on commit 186b970, which runs the named testbench with `signoff sim` and plots its output.
 
 ![Prescaler waveforms](datasheet_prescaler.png)
 
@@ -179,9 +210,9 @@ Output current noise density of the pump with the UP source or the DN sink steer
 |---|---|---|
 | prescaler | 28.76 x 7.64 um | 220 um2 |
 | pump | 128.68 x 49.51 um | 6371 um2 |
-| follower | 68.85 x 38.40 um | 2644 um2 |
+| follower | 83.85 x 53.40 um | 4478 um2 |
 
-The pump's NMOS and PMOS mirrors are each one common-centroid row with dummies, and the follower's input pair and mirror load are each drawn ABBA with dummies. The five prescaler stages sit in ring order along one CK spine.
+The pump's NMOS and PMOS mirrors are each one common-centroid row with dummies, and the follower's input pair and mirror load are each drawn ABBA with dummies. The five prescaler stages sit in ring order along one CK spine, with the modulus stage's keeper in stage 3's NMOS row. The follower's 4 pF compensation capacitor takes most of its area.
 
 ![prescaler layout](layout_prescaler.png)
 

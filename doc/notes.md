@@ -89,6 +89,7 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 - **RESETN high from time zero leaves the PFD metastable.** test_pins_idle with RESETN high from the start held UP and DN at VDD for the whole run and read -6.95 nA at typical and -123.6 nA at slow -40 C, against 10 pA and 4.7 pA from a release. Every testbench whose figure depends on an idle PFD starts from RESETN low: pump_charge, charge_mismatch, charge_settled and charge_settled_filter release it at 200 ns, pfd_timing at 900 ns, the path testbenches after 12 carrier cycles, test_mode's pumping side at 500 ns and test_pins_idle at 200 ns. test_mode's forced side keeps RESETN high from time zero, as a tester does, which is safe because TM_MEAS holds both flip-flops in reset.
 - **test_pins_idle found no operating point at slow -40 C with the test pins unqualified.** The planted fault tests/faults/pfd_force_unqualified.patch takes the pins straight to the NORs again. With both sources on CP_OUT, gmin and source stepping failed at that corner and the run gave no figure, which is no catch. `.nodeset` guesses as in test_mode fixed it in a copy with the schematic pump, but not once the pump's SD track had moved (the first CI run missed the catch there), and a gmin of 1e-15 S did not help either. The testbench now ramps the supplies and the bias from 0 V in 200 ns, releases RESETN at 500 ns and reads the current from 0.9 to 1.2 us, where the two halves of the window differ by less than 0.001 nA. A patched copy reads 6.95, 123.5, 66.0, 43.2 and 73.9 nA (typical, slow -40 C, slow 85 C, fast -40 C, fast 85 C) against the 0.43 nA limit.
 - **The sense switch from TEST leaks from CP_OUT.** While TM_MEAS is low, MPSENSE's gate takes CP_OUT through one NMOS pass device, and the other one, off, joins that gate to TEST. Its leakage is drawn from CP_OUT through the on device. With TEST at VSS it is -0.31 nA at fast, 1.32 V, 85 C with CP_OUT at 0.35 V (test_pins_idle), and with TEST at 0.35 V it is about +0.08 nA (the model bench's DC run). On a floating pad (10 MOhm and 1 pF) TEST settles over about 10 us, so the first test_pins_idle, with its 200 ns window after an operating point, read -0.18 nA there, and a version started from a supply ramp read +0.06 nA from a pad that had not settled. test_pins_idle now ties TEST to VSS, the worst case, and reads 0.0013 to 0.31 nA over the corners against 0.43 nA. The leak takes most of the hold budget at fast, 85 C, and it grows with CP_OUT, so it is not yet fixed at its cause.
+- **test_pins_idle's operating point falls back to ngspice's transient op at slow, 1.05 V, -40 C.** signoff notes it in every run. The deck starts with every source at 0 V, gmin and source stepping fail there, and the transient op settles the same all-zero state. The supplies then ramp with RESETN low, so no latch keeps a state from the fallback, and in the CI run of commit 186b970 UP and DN stay below 4e-9 of VDD in the window and the two halves of the window differ by 2e-8 nA at that corner.
 - **test_mode found no operating point at sf, 1.05 V, -40 C.** Once the pumping side started idle instead of pumping, the UP run's operating point failed gmin and source stepping at that crossed corner (`make crossed`), so the run gave no figure. A guess of DUMP's level on both sides fixed it but broke slow, 1.05 V, -40 C. The testbench now sets gmin to 1e-15 S, and test_current converges at the five locked and the ten crossed corners with the same figures to four digits.
 - **pump_dc did not show the IBIAS pin.** It now prints V(IBIAS) at 0.35 V output with 10 uA of bias (0.455 to 0.608 V over the corners, 183 to 227 mV above VBN), and the UP and DN currents at 9, 10 and 11 uA of bias with their sensitivity in percent of current per percent of bias (0.958 to 0.972).
 
@@ -136,3 +137,7 @@ The routed netlist is copied to build/flow/swallow_counters.v. It needs the kit'
 - **The noise testbench stopped with "ac input not found".** `.noise` needs an input source with an AC value even when only the output noise is wanted. VDD carries `ac 1` in pump_noise, which runs no AC analysis of its own.
 - **`.meas` can't read a noise plot.** It is limited to tran, dc, sp and ac, so pump_noise takes the densities at 100 kHz and 1 MHz by their point index in a decade sweep and prints the frequency of that point beside them.
 - **No block failed at the crossed corners.** Slow devices at 1.32 V, fast devices at 1.05 V and 85 C, both device corners against the other extreme of the passives, and the sf and fs corners all met every row of the seven shortest testbenches (runs/crossed_corners.md).
+
+## Build
+
+- **`make path` failed in a fresh clone.** It stopped after 12 s with "layout of prescaler: there is no file build/gds/prescaler.gds", because path and path-long depended on the netlists and the counters only, while signoff/auric_pump.toml simulates the drawn cells from their layouts. CI never saw it, because `make test` draws the layouts before `signoff run`. Both targets now depend on every layout that the configuration names (CONFIG_LAYOUTS, read from its `layout` keys), and `make path` in a fresh clone with an empty HOME draws the three cells and runs (7.6 minutes, 140.7 uW, 2.07%). tests/test_readme_targets.py dry-runs every `make` command of the README and fails when a configuration that the target hands to signoff names a layout that the target does not draw. On the old Makefile it reports path and path-long.
