@@ -36,7 +36,6 @@ def simulated_configs(dry_run):
     for command in dry_run.replace("\\\n", " ").splitlines():
         loops = {name: words.split() for name, words in LOOP.findall(command)}
         for word in SIGNOFF_CALL.findall(command):
-            word = word.strip("'\"")
             if word.startswith("$"):
                 name = word.lstrip("$").strip("{}")
                 if name not in loops:
