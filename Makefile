@@ -79,13 +79,17 @@ build/cosim/swallow_counters.so: $(COSIM_SOURCES)
 # model testbenches, compiled here to catch errors early (the model bench compiles its own at each corner)
 .PHONY: model
 all: model
-model: build/model/compare_tb.vvp build/model/hop_tb.vvp
+model: build/model/compare_tb.vvp build/model/hop_tb.vvp build/model/relock_tb.vvp
 
 build/model/compare_tb.vvp: bench/model/compare_tb.sv model/compare_model.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
 build/model/hop_tb.vvp: bench/model/hop_tb.sv model/synth_loop.sv model/compare_model.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+build/model/relock_tb.vvp: bench/model/relock_tb.sv model/synth_loop.sv model/compare_model.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
@@ -166,6 +170,14 @@ $(GATES): rtl/swallow_counters.sv
 	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
 	    stat -liberty $(LIBERTY_TYP); write_verilog -noattr -noexpr $@"
 	@test -s $@
+
+# the same netlist as a SPICE subcircuit of the kit's cells, for the transistor-level benches
+COUNTERS_SPICE := build/counter/counters_gates.spice
+
+all: $(COUNTERS_SPICE)
+
+$(COUNTERS_SPICE): $(GATES) tools/counters_spice.py
+	$(PYTHON) tools/counters_spice.py $(GATES) $@
 
 # datasheet: curves from fresh runs, and the results tables from the values of whole signoff runs
 VENV := build/venv

@@ -18,8 +18,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan
-export DIE_AREA = 0 0 120 120
-export CORE_AREA = 20 20 100 100
+export DIE_AREA = 0 0 150 150
+export CORE_AREA = 20 20 130 130
 export PLACE_DENSITY = 0.5
 
 # Match the tracks to the cells' grid

@@ -93,13 +93,13 @@ class Runner(unittest.TestCase):
 
     def test_stuck_outputs_fail_the_reset_test(self):
         print("runner: reset test on counters whose outputs never move")
-        result = runner("counter_reset", "--netlist", str(CASES / "counter_netlist_stuck.v"))
+        result = runner("counter_reset", "--netlist", str(CASES / "counter_netlist_stuck_low.v"))
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("did not run after reset", result.stdout)
 
     def test_stuck_outputs_fail_the_bench(self):
         print("runner: self-checking testbench on counters whose outputs never move")
-        result = runner("counter_bench", "--netlist", str(CASES / "counter_netlist_stuck.v"))
+        result = runner("counter_bench", "--netlist", str(CASES / "counter_netlist_stuck_low.v"))
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertGreater(run.read_figure(result.stdout, "failures"), 100)
 
