@@ -32,6 +32,9 @@ Xbfb fb fb_in vdd 0 sg13g2_buf_2
 * Static pins
 Vresetn resetn_src 0 PWL(0 0 899.9n 0 900.1n {vdd})
 Rresetn resetn_src resetn 1k
+Varm arm_src 0 {vdd}
+Rarm arm_src arm 1k
+Vpd pd 0 0
 Vtm_up tm_up_src 0 PWL(0 0 3899.9n 0 3900.1n {vdd} 4899.9n {vdd} 4900.1n 0
 + 5999.9n 0 6000.1n {vdd} 6899.9n {vdd} 6900.1n 0)
 Rtm_up tm_up_src tm_up 1k
@@ -42,8 +45,8 @@ Vtm_meas tm_meas_src 0 PWL(0 0 5949.9n 0 5950.1n {vdd} 7949.9n {vdd} 7950.1n 0)
 Rtm_meas tm_meas_src tm_meas 1k
 
 * Device under test
-Xpfd vdda 0 ref fb resetn tm_meas tm_up tm_dn up upb dn dnb pfd
-Xsw vdda 0 tm_meas up upb dn dnb su sd test guo gud gdo gdd test_switch
+Xpfd vdda 0 ref fb resetn arm pd tm_meas tm_up tm_dn up upb dn dnb pfd
+Xsw vdda 0 tm_meas pd up upb dn dnb su sd test guo gud gdo gdd test_switch
 
 * Pump source and sink, 20 uA each
 * Copy the pump's device sizes, so the drives see the switch gates at their real bias.

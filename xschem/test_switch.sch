@@ -7,9 +7,11 @@ E {}
 T {Test switches} -300 -480 0 0 0.5 0.5 {}
 T {GUO and GUD drive PMOS switches (low conducts). GDO and GDD drive NMOS switches (high conducts).} 100 -400 0 0 0.2 0.2 {}
 T {TM_MEAS high holds GUO high and GDO low, and the TEST legs carry the currents instead.} 100 -370 0 0 0.2 0.2 {}
+T {PD high holds GUD high and GDD low. The PFD then holds UP and DN low, which turns GUO, GDO and both TEST legs off.} 100 -340 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -360 0 0 {name=p3 lab=TM_MEAS}
+C {ipin.sym} -200 -360 0 0 {name=p15 lab=PD}
 C {ipin.sym} -300 -340 0 0 {name=p4 lab=UP}
 C {ipin.sym} -300 -320 0 0 {name=p5 lab=UPB}
 C {ipin.sym} -300 -300 0 0 {name=p6 lab=DN}
@@ -42,6 +44,26 @@ C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CMEASB model=cparasitic C=1f spicepr
 C {lab_pin.sym} 900 -30 0 1 {name=l11 lab=measb}
 C {lab_pin.sym} 900 30 0 1 {name=l12 lab=VSS}
 T {wire estimate} 840 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPDIP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l171 lab=VDDA}
+C {lab_pin.sym} 1180 0 0 0 {name=l172 lab=PD}
+C {lab_pin.sym} 1220 30 0 1 {name=l173 lab=pdb}
+C {lab_pin.sym} 1220 0 0 1 {name=l174 lab=VDDA}
+T {long: low leakage, off in power-down} 1140 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MPDIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l175 lab=pdb}
+C {lab_pin.sym} 1480 0 0 0 {name=l176 lab=PD}
+C {lab_pin.sym} 1520 30 0 1 {name=l177 lab=VSS}
+C {lab_pin.sym} 1520 0 0 1 {name=l178 lab=VSS}
+T {static: small} 1440 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CPD model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1800 -30 0 1 {name=l179 lab=PD}
+C {lab_pin.sym} 1800 30 0 1 {name=l180 lab=VSS}
+T {wire estimate} 1740 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CPDB model=cparasitic C=1f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2100 -30 0 1 {name=l181 lab=pdb}
+C {lab_pin.sym} 2100 30 0 1 {name=l182 lab=VSS}
+T {wire estimate} 2040 50 0 0 0.15 0.15 {}
 T {UP steering drives} -300 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MGUOPA l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l13 lab=VDDA}
@@ -72,25 +94,25 @@ C {lab_pin.sym} 1220 230 0 1 {name=l29 lab=VDDA}
 C {lab_pin.sym} 1180 260 0 0 {name=l30 lab=UPB}
 C {lab_pin.sym} 1220 290 0 1 {name=l31 lab=GUD}
 C {lab_pin.sym} 1220 260 0 1 {name=l32 lab=VDDA}
-T {copy of GUO gate, B tied high} 1140 310 0 0 0.15 0.15 {}
+T {copy of GUO gate, B on PD's inverse} 1140 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=MGUDPB l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 230 0 1 {name=l33 lab=VDDA}
-C {lab_pin.sym} 1480 260 0 0 {name=l34 lab=VDDA}
+C {lab_pin.sym} 1480 260 0 0 {name=l34 lab=pdb}
 C {lab_pin.sym} 1520 290 0 1 {name=l35 lab=GUD}
 C {lab_pin.sym} 1520 260 0 1 {name=l36 lab=VDDA}
-T {copy of GUO gate, B tied high} 1440 310 0 0 0.15 0.15 {}
+T {copy of GUO gate, B on PD's inverse} 1440 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=MGUDNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 1 {name=l37 lab=GUD}
 C {lab_pin.sym} 1780 260 0 0 {name=l38 lab=UPB}
 C {lab_pin.sym} 1820 290 0 1 {name=l39 lab=gud_n}
 C {lab_pin.sym} 1820 260 0 1 {name=l40 lab=VSS}
-T {copy of GUO gate, B tied high} 1740 310 0 0 0.15 0.15 {}
+T {copy of GUO gate, B on PD's inverse} 1740 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 260 0 0 {name=MGUDNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 230 0 1 {name=l41 lab=gud_n}
-C {lab_pin.sym} 2080 260 0 0 {name=l42 lab=VDDA}
+C {lab_pin.sym} 2080 260 0 0 {name=l42 lab=pdb}
 C {lab_pin.sym} 2120 290 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 2120 260 0 1 {name=l44 lab=VSS}
-T {copy of GUO gate, B tied high} 2040 310 0 0 0.15 0.15 {}
+T {copy of GUO gate, B on PD's inverse} 2040 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 260 0 0 {name=CGUO model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 2400 230 0 1 {name=l45 lab=GUO}
 C {lab_pin.sym} 2400 290 0 1 {name=l46 lab=VSS}
@@ -129,25 +151,25 @@ C {lab_pin.sym} 1220 490 0 1 {name=l65 lab=gdd_p}
 C {lab_pin.sym} 1180 520 0 0 {name=l66 lab=DN}
 C {lab_pin.sym} 1220 550 0 1 {name=l67 lab=GDD}
 C {lab_pin.sym} 1220 520 0 1 {name=l68 lab=VDDA}
-T {copy of GDO gate, B tied low} 1140 570 0 0 0.15 0.15 {}
+T {copy of GDO gate, B on PD} 1140 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 520 0 0 {name=MGDDPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 490 0 1 {name=l69 lab=VDDA}
-C {lab_pin.sym} 1480 520 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 1480 520 0 0 {name=l70 lab=PD}
 C {lab_pin.sym} 1520 550 0 1 {name=l71 lab=gdd_p}
 C {lab_pin.sym} 1520 520 0 1 {name=l72 lab=VDDA}
-T {copy of GDO gate, B tied low} 1440 570 0 0 0.15 0.15 {}
+T {copy of GDO gate, B on PD} 1440 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 520 0 0 {name=MGDDNA l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 490 0 1 {name=l73 lab=GDD}
 C {lab_pin.sym} 1780 520 0 0 {name=l74 lab=DN}
 C {lab_pin.sym} 1820 550 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1820 520 0 1 {name=l76 lab=VSS}
-T {copy of GDO gate, B tied low} 1740 570 0 0 0.15 0.15 {}
+T {copy of GDO gate, B on PD} 1740 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 520 0 0 {name=MGDDNB l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 490 0 1 {name=l77 lab=GDD}
-C {lab_pin.sym} 2080 520 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} 2080 520 0 0 {name=l78 lab=PD}
 C {lab_pin.sym} 2120 550 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 2120 520 0 1 {name=l80 lab=VSS}
-T {copy of GDO gate, B tied low} 2040 570 0 0 0.15 0.15 {}
+T {copy of GDO gate, B on PD} 2040 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 520 0 0 {name=CGDO model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 2400 490 0 1 {name=l81 lab=GDO}
 C {lab_pin.sym} 2400 550 0 1 {name=l82 lab=VSS}
