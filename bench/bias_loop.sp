@@ -15,7 +15,7 @@ VGDD gdd 0 {vdd}
 VTM tm_meas 0 0
 CTEST_PAD test 0 1p
 RTEST_PAD test 0 10meg
-xpump vdda 0 ibias tm_meas guo gud gdo gdd su sd cp_out test dump vbp_diode vbp vbn pump
+xpump vdda 0 ibias 0 tm_meas guo gud gdo gdd su sd cp_out test dump vbp_diode vbp vbn pump
 xfollower vdda 0 cp_out dump dump vbp follower
 
 * Top-level diode to VBP wire, opened by the probe

@@ -15,7 +15,7 @@ VGDD gdd 0 {vdd}
 VTM tm_meas 0 0
 CTEST_PAD test 0 1p
 RTEST_PAD test 0 10meg
-xpump vdda 0 ibias tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
+xpump vdda 0 ibias 0 tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
 * Follower on its own supply branch, so that the tail current can be read
 VFOLLOWER vdda vdda_follower 0
 xfollower vdda_follower 0 cp_out inn dump vbp follower

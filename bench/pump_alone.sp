@@ -24,7 +24,7 @@ CTEST_PAD test 0 1p
 RTEST_PAD test 0 10meg
 
 * Bias loop closed at the top-level wire
-xpump vdda 0 ibias tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
+xpump vdda 0 ibias 0 tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
 
 .save v(cp_out) i(vout)
 

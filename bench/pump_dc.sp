@@ -21,7 +21,7 @@ VTEST test 0 0.35
 VTM tm_meas 0 {vdd*measure}
 
 * Pump with the follower wired as in the macro
-xpump vdda 0 ibias tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
+xpump vdda 0 ibias 0 tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
 xfollower vdda 0 cp_out dump dump vbp follower
 
 .save v(cp_out) v(su) v(sd) i(vcp) v(test) v(xpump.sense) v(ibias) v(vbn)

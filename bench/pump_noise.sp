@@ -22,7 +22,7 @@ VCP cp_node 0 0.35
 VSENSE cp_out cp_node 0
 HSENSE i_out 0 VSENSE 1
 
-xpump vdda 0 ibias tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
+xpump vdda 0 ibias 0 tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
 xfollower vdda 0 cp_out dump dump vbp follower
 
 .options sparse

@@ -19,7 +19,7 @@ RTEST_PAD test 0 10meg
 
 * Pump, follower and the real loop filter
 .include spice/loop_filter.spice
-xpump vdda 0 ibias tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
+xpump vdda 0 ibias 0 tm_meas guo gud gdo gdd su sd cp_out test dump vbp vbp vbn pump
 xfollower vdda 0 cp_out dump dump vbp follower
 VSENSE cp_out cp 0
 xfilter cp vctrl 0 loop_filter

@@ -48,15 +48,15 @@ ROW_P = 39.9
 BAR_P = (46.4, 46.7)
 RAIL_VDDA = (47.2, 48.4)
 
-# Tracks, listed from the bottom of each channel
+# Tracks, listed from the bottom of each channel, with nets that share a track right of the first
 # SD runs between SENSE and CP_OUT, which both sit at the output level, because SD jumps from DUMP's
 # level to the output's when DN switches, and its capacitance to any fixed net is charged from CP_OUT.
-TRACKS_A = ["VBN", "NR", "V1", "Y", "VCAS", "VBP_DIODE", "IBIAS", "SENSE", "SD", "CP_OUT", "TEST", "DUMP",
-            "TM_MEAS", "measb", "GDD", "GDO"]
-TRACKS_B = ["GUO", "GUD", "TM_MEAS", "measb", "DUMP", "CP_OUT", "SENSE", "Y", "V1", "W", "SU", "PR",
-            "VBP_DIODE", "VCAS", "VBP"]
-PORTS = ["VDDA", "VSS", "IBIAS", "TM_MEAS", "GUO", "GUD", "GDO", "GDD", "SU", "SD", "CP_OUT", "TEST", "DUMP",
-         "VBP_DIODE", "VBP", "VBN"]
+TRACKS_A = ["VBN", "NR", "V1", "Y GUARD", "VCAS PDB", "VBP_DIODE", "IBIAS", "SENSE", "SD", "CP_OUT", "TEST",
+            "DUMP", "TM_MEAS", "measb", "GDD", "GDO PD"]
+TRACKS_B = ["GUO PD", "GUD measmid PDB", "TM_MEAS", "measb", "DUMP", "CP_OUT", "SENSE", "Y", "V1", "W", "SU",
+            "PR", "VBP_DIODE", "VCAS", "VBP"]
+PORTS = ["VDDA", "VSS", "IBIAS", "PD", "TM_MEAS", "GUO", "GUD", "GDO", "GDD", "SU", "SD", "CP_OUT", "TEST",
+         "DUMP", "VBP_DIODE", "VBP", "VBN"]
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -185,11 +185,12 @@ class Channel:
     """Horizontal Metal2 tracks, one a net, reached by Metal1 stubs from the
     rows above and below and by Metal3 links between the channels."""
 
-    def __init__(self, name, bottom, nets):
+    def __init__(self, name, bottom, slots):
         self.name = name
-        self.y = {net: bottom + TRACK / 2 + PITCH * index for index, net in enumerate(nets)}
-        self.top = bottom + PITCH * (len(nets) - 1) + TRACK
-        self.reach = {net: [] for net in nets}
+        self.slots = [slot.split() for slot in slots]
+        self.y = {net: bottom + TRACK / 2 + PITCH * index for index, slot in enumerate(self.slots) for net in slot}
+        self.top = bottom + PITCH * (len(slots) - 1) + TRACK
+        self.reach = {net: [] for net in self.y}
         self.stubs = []
 
     def drop(self, net, x, y):
@@ -202,12 +203,16 @@ class Channel:
     def touch(self, net, x):
         self.reach[net].append(x)
 
+    def extent(self, net):
+        """A track's Metal2, kept even for one via to the minimum area."""
+        xs = self.reach[net]
+        return min(xs) - 0.145, max(max(xs), min(xs) + 0.6) + 0.145
+
     def draw(self):
         for net, xs in self.reach.items():
-            # Keep even a one-via track to the Metal2 minimum area
             if xs:
-                right = max(max(xs), min(xs) + 0.6)
-                box(METAL2, min(xs) - 0.145, self.y[net] - TRACK / 2, right + 0.145, self.y[net] + TRACK / 2)
+                left, right = self.extent(net)
+                box(METAL2, left, self.y[net] - TRACK / 2, right, self.y[net] + TRACK / 2)
 
     def check(self):
         """Stop on two stubs of different nets that would touch."""
@@ -217,6 +222,11 @@ class Channel:
                     raise SystemExit(f"pump: {net} and {other_net} stubs meet at x = {x:.2f} in channel {self.name}")
                 if net == other_net and 0 < abs(x - other_x) < 0.47:
                     raise SystemExit(f"pump: two {net} vias crowd at x = {x:.2f} in channel {self.name}")
+        for slot in self.slots:
+            spans = sorted(self.extent(net) + (net,) for net in slot if self.reach[net])
+            for (_, right, net), (left, _, other_net) in zip(spans, spans[1:]):
+                if left - right < 0.3:
+                    raise SystemExit(f"pump: {net} and {other_net} meet on one track in channel {self.name}")
 
 
 def link(net, x):
@@ -326,9 +336,9 @@ channel_a.drop("IBIAS", ends[-1].center().x, ends[-1].center().y)
 
 
 # Place row 2, the level shift and floor NMOS, then the switches beside the sink
-def row_2(name, x, nets, gate_net):
+def row_2(name, x, nets, gate_net, kind="nmos"):
     width, length, fingers = sizes[name]
-    device = Device("nmos", name, width, length, fingers, x, ROW_2)
+    device = Device(kind, name, width, length, fingers, x, ROW_2)
     for index, net in enumerate(nets):
         if net:
             channel_a.drop(net, device.x(index), device.active.bottom)
@@ -341,23 +351,50 @@ row_2("MNFLOOR", 47.5, ["VBP_DIODE", "Y"], "IBIAS")
 row_2("MNHOLD", 53.0, ["VBP_DIODE", "Y"], "VCAS")
 row_2("MNSHIFT", 56.5, ["VCAS", "V1"], "VCAS")
 
-# Gate the replica switch on from VDDA, over the VSS rail
-refsw = row_2("MNREFSW", 61.0, ["Y", "NR"], None)
-x, y = refsw.gate(below=False)
-jumper(x, y, sum(RAIL_VDDA_MID) / 2)
+# Gate the replica switch from PDB, which sits at VDDA outside power-down
+row_2("MNREFSW", 61.0, ["Y", "NR"], "PDB")
 row_2("MNDO", 63.0, ["CP_OUT", "SD"], "GDO")
 row_2("MNDD", 65.0, ["DUMP", "SD"], "GDD")
 row_2("MNSELOUT", 67.0, ["CP_OUT", "SENSE"], "measb")
-row_2("MNSELTEST", 69.0, ["TEST", "SENSE"], "TM_MEAS")
+row_2("MNSELTEST", 69.0, ["GUARD", "SENSE"], "TM_MEAS")
 meas = row_2("MNMEAS", 71.0, ["measb", None], "TM_MEAS")
 meas.column_to(1, RAIL_VSS_MID[0])
+
+# Place the bias shunt and the guard of the TEST side beside the select, then the power-down NMOS
+# Their drops keep clear of SD's stubs from the mirror row, which would load SD.
+row_2("MNPDBIAS", 73.0, [None, "IBIAS"], "PD").column_to(0, RAIL_VSS_MID[0])
+row_2("MNSELPAD", 75.0, ["TEST", "GUARD"], "TM_MEAS")
+row_2("MNGUARD", 77.0, ["DUMP", "GUARD"], "measb")
+row_2("MNMEASPD", 79.0, [None, "measb"], "PD").column_to(0, RAIL_VSS_MID[0])
+row_2("MNPDINV", 81.0, ["PDB", None], "PD").column_to(1, RAIL_VSS_MID[0])
+row_2("MNPDVBN", 83.0, [None, "VBN"], "PD").column_to(0, RAIL_VSS_MID[0])
+row_2("MNPDDUMP", 85.0, [None, "DUMP"], "PD").column_to(0, RAIL_VSS_MID[0])
+
+# Place the power-down PMOS in a well of their own, sources on a VDDA bar
+# The well stays under 3 um tall, so that the deck generates no buried layer in it.
+x_island = 87.3
+island_tap = ntap(x_island, ROW_2 - 0.2)
+island = [row_2(name, x, [None, net], gate, "pmos") for name, x, net, gate in
+          [("MPPDGUARD", 89.5, "GUARD", "PDB"), ("MPPDINV", 92.0, "PDB", "PD"), ("MPPDSD", 95.5, "SD", "PDB")]]
+bar = ROW_2 + max(device.active.height() for device in island) + 0.6
+for device in island:
+    device.column_to(0, bar + 0.3)
+box(METAL1, island_tap.left, island_tap.bottom, island_tap.right, bar + 0.3)
+box(METAL1, island_tap.left, bar, island[-1].columns[0].right, bar + 0.3)
+jumper(island_tap.center().x, bar + 0.15, sum(RAIL_VDDA_MID) / 2)
+box(PSD, island[0].active.left - 0.3, ROW_2 - 0.3, island[-1].active.right + 0.3, bar - 0.3)
+island_well = pya.DBox(x_island - 0.24, ROW_2 - 0.44, island[-1].active.right + 0.31,
+                       max(ROW_2 - 0.2 + 1.02, bar - 0.29))
+assert island_well.height() < 3.0, "power-down well too tall"
+box(NWELL, island_well.left, island_well.bottom, island_well.right, island_well.top)
 
 
 # Place row 3, MPSENSE and MPLEVEL in the W well (ABBA), then the PMOS switches
 def row_3(name, x, nets, gate_net, fingers=None):
     width, length, total = sizes[name]
     fingers = fingers or total
-    device = Device("pmos", name, width / total, length, fingers, x, ROW_3)
+    kind = "nmos" if name.startswith("MN") else "pmos"
+    device = Device(kind, name, width / total, length, fingers, x, ROW_3)
     for index, net in enumerate(nets):
         if net:
             channel_b.drop(net, device.x(index), device.active.top)
@@ -388,9 +425,12 @@ refsw = row_3("MPREFSW", 66.0, ["Y", "PR"], None)
 x, y = refsw.gate(below=True)
 jumper(x, y, sum(RAIL_VSS_MID) / 2)
 switches = [row_3("MPUO", 60.0, ["SU", "CP_OUT"], "GUO"), row_3("MPUD", 62.0, ["SU", "DUMP"], "GUD")]
-meas = row_3("MPMEAS", 64.0, [None, "measb"], "TM_MEAS")
+meas = row_3("MPMEAS", 64.0, [None, "measmid"], "TM_MEAS")
 meas.column_to(0, RAIL_VDDA_MID[1])
-switches += [meas, refsw]
+switches += [meas, refsw, row_3("MPMEASPD", 68.0, ["measmid", "measb"], "PD")]
+vbp_pull = row_3("MPPDVBP", 70.5, [None, "VBP_DIODE"], "PDB")
+vbp_pull.column_to(0, RAIL_VDDA_MID[1])
+switches.append(vbp_pull)
 well_left, well_right = switches[0].active.left - 1.4, switches[-1].active.right + 1.0
 box(PSD, well_left + 0.3, ROW_3 - 0.3, well_right - 0.3, switches[1].active.top + 0.3)
 x = well_left + 1.3
@@ -399,9 +439,18 @@ while x + 2.3 < well_right:
     x += 3.0
 switch_well = nwell(well_left, RAIL_VDDA_MID[0] + 0.11 - 1.3, well_right, switches[1].active.top + 0.5)
 
+# Pull SU to VSS beside the switch well, the source over the VDDA rail
+pull = row_3("MNPDSU", 74.0, [None, "SU"], "PD")
+pull.column_to(0, ROW_3 - 0.45)
+via(pull.x(0), ROW_3 - 0.37)
+via(pull.x(0), sum(RAIL_VSS_MID) / 2)
+box(METAL2, pull.x(0) - 0.1, sum(RAIL_VSS_MID) / 2, pull.x(0) + 0.1, ROW_3 - 0.37)
+
 # Join the channels
 for index, net in enumerate(["V1", "Y", "VCAS", "VBP_DIODE", "SENSE", "CP_OUT", "DUMP", "measb", "TM_MEAS"]):
     link(net, 52.2 + 0.6 * index)
+link("PDB", 72.0)
+link("PD", 73.0)
 
 channel_a.check()
 channel_b.check()
@@ -418,7 +467,7 @@ box(METAL1, pmos_row[0].active.left - 1.5, RAIL_VDDA[0], right, RAIL_VDDA[1])
 box(METAL1, right - 1.0, RAIL_VDDA_MID[0], right, RAIL_VDDA[1])
 
 # Tap the substrate along both VSS rails, clear of the wells
-wells_x = [(well.left, well.right) for well in (sense_well, switch_well)]
+wells_x = [(well.left, well.right) for well in (sense_well, switch_well, island_well)]
 x = 1.5
 while x + 0.78 < right - 0.3:
     pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, pya.DTrans(x, RAIL_VSS[0] + 0.11))
@@ -429,7 +478,7 @@ while x + 0.78 < right - 0.3:
 # Label the ports and the inner nets on their tracks, which probes need
 for channel in (channel_a, channel_b):
     for net, xs in channel.reach.items():
-        if xs and not (channel is channel_b and net in TRACKS_A and channel_a.reach[net]):
+        if xs and not (channel is channel_b and channel_a.reach.get(net)):
             label(net, min(xs), channel.y[net])
 label("VSS", 0.5, sum(RAIL_VSS) / 2, METAL1_TEXT, METAL1_PIN, (1.0, 1.0))
 label("VDDA", right - 0.5, sum(RAIL_VDDA) / 2, METAL1_TEXT, METAL1_PIN, (1.0, 1.2))

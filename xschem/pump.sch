@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=IBIAS}
+C {ipin.sym} -200 -540 0 0 {name=p17 lab=PD}
 C {ipin.sym} -400 -510 0 0 {name=p4 lab=TM_MEAS}
 C {ipin.sym} -400 -480 0 0 {name=p5 lab=GUO}
 C {ipin.sym} -400 -450 0 0 {name=p6 lab=GUD}
@@ -39,10 +40,10 @@ C {lab_pin.sym} 20 -200 0 1 {name=l10 lab=VSS}
 T {nine fingers: 20 uA for MPREF plus 2.5 uA for MPDIODE} 80 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNREFSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l11 lab=Y}
-C {lab_pin.sym} -20 0 0 0 {name=l12 lab=VDDA}
+C {lab_pin.sym} -20 0 0 0 {name=l12 lab=PDB}
 C {lab_pin.sym} 20 30 0 1 {name=l13 lab=NR}
 C {lab_pin.sym} 20 0 0 1 {name=l14 lab=VSS}
-T {copy of MNDO, on} 80 -20 0 0 0.2 0.2 {}
+T {copy of MNDO, on outside power-down} 80 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPREF l=3u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l15 lab=VDDA}
 C {lab_pin.sym} -20 200 0 0 {name=l16 lab=VBP}
@@ -182,8 +183,10 @@ C {lab_pin.sym} 2100 270 0 1 {name=l95 lab=VBP_DIODE}
 C {lab_pin.sym} 2100 330 0 1 {name=l96 lab=VSS}
 T {estimate} 2140 290 0 0 0.2 0.2 {}
 T {Sense select} 2800 -700 0 0 0.2 0.2 {}
-T {SENSE drives only the gate of MPSENSE, so a small NMOS passes 0 to 0.4 V exactly at DC.} 2800 350 0 0 0.2 0.2 {}
-T {In test mode the replica then sees the drain voltage of the TEST legs, while CP_OUT stays on the loop filter.} 2800 380 0 0 0.2 0.2 {}
+T {SENSE drives only the gate of MPSENSE, so a small NMOS passes 0 to 0.4 V exactly at DC.} 2800 950 0 0 0.2 0.2 {}
+T {In test mode the replica then sees the drain voltage of the TEST legs, while CP_OUT stays on the loop filter.} 2800 980 0 0 0.2 0.2 {}
+T {In normal operation GUARD sits on DUMP, so a TEST pin at VSS draws its leakage from the follower instead of CP_OUT.} 2800 1030 0 0 0.2 0.2 {}
+T {measb also opens the CP_OUT side in power-down, where the follower is off, and the off devices in series limit the leak.} 2800 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -600 0 0 {name=MNSELOUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -630 0 1 {name=l97 lab=CP_OUT}
 C {lab_pin.sym} 2780 -600 0 0 {name=l98 lab=measb}
@@ -191,15 +194,15 @@ C {lab_pin.sym} 2820 -570 0 1 {name=l99 lab=SENSE}
 C {lab_pin.sym} 2820 -600 0 1 {name=l100 lab=VSS}
 T {small: little load on CP_OUT} 2880 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -400 0 0 {name=MNSELTEST l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -430 0 1 {name=l101 lab=TEST}
+C {lab_pin.sym} 2820 -430 0 1 {name=l101 lab=GUARD}
 C {lab_pin.sym} 2780 -400 0 0 {name=l102 lab=TM_MEAS}
 C {lab_pin.sym} 2820 -370 0 1 {name=l103 lab=SENSE}
 C {lab_pin.sym} 2820 -400 0 1 {name=l104 lab=VSS}
-T {copy of MNSELOUT} 2880 -420 0 0 0.2 0.2 {}
+T {copy of MNSELOUT, sees only the follower offset while GUARD is on DUMP} 2880 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=MPMEAS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -230 0 1 {name=l105 lab=VDDA}
 C {lab_pin.sym} 2780 -200 0 0 {name=l106 lab=TM_MEAS}
-C {lab_pin.sym} 2820 -170 0 1 {name=l107 lab=measb}
+C {lab_pin.sym} 2820 -170 0 1 {name=l107 lab=measmid}
 C {lab_pin.sym} 2820 -200 0 1 {name=l108 lab=VDDA}
 T {static: small} 2880 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MNMEAS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -208,7 +211,91 @@ C {lab_pin.sym} 2780 0 0 0 {name=l110 lab=TM_MEAS}
 C {lab_pin.sym} 2820 30 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 2820 0 0 1 {name=l112 lab=VSS}
 T {static: small} 2880 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 200 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 2800 170 0 1 {name=l113 lab=SENSE}
-C {lab_pin.sym} 2800 230 0 1 {name=l114 lab=VSS}
-T {estimate} 2840 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3400 0 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 3400 -30 0 1 {name=l113 lab=SENSE}
+C {lab_pin.sym} 3400 30 0 1 {name=l114 lab=VSS}
+T {estimate} 3440 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MNSELPAD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 170 0 1 {name=l115 lab=TEST}
+C {lab_pin.sym} 2780 200 0 0 {name=l116 lab=TM_MEAS}
+C {lab_pin.sym} 2820 230 0 1 {name=l117 lab=GUARD}
+C {lab_pin.sym} 2820 200 0 1 {name=l118 lab=VSS}
+T {copy of MNSELOUT} 2880 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MNGUARD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 370 0 1 {name=l119 lab=DUMP}
+C {lab_pin.sym} 2780 400 0 0 {name=l120 lab=measb}
+C {lab_pin.sym} 2820 430 0 1 {name=l121 lab=GUARD}
+C {lab_pin.sym} 2820 400 0 1 {name=l122 lab=VSS}
+T {copy of MNSELOUT} 2880 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -400 0 0 {name=MPMEASPD l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -430 0 1 {name=l131 lab=measmid}
+C {lab_pin.sym} 3380 -400 0 0 {name=l132 lab=PD}
+C {lab_pin.sym} 3420 -370 0 1 {name=l133 lab=measb}
+C {lab_pin.sym} 3420 -400 0 1 {name=l134 lab=VDDA}
+T {static: long, off in power-down} 3480 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -200 0 0 {name=MNMEASPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 -230 0 1 {name=l135 lab=measb}
+C {lab_pin.sym} 3380 -200 0 0 {name=l136 lab=PD}
+C {lab_pin.sym} 3420 -170 0 1 {name=l137 lab=VSS}
+C {lab_pin.sym} 3420 -200 0 1 {name=l138 lab=VSS}
+T {copy of MNMEAS} 3480 -220 0 0 0.2 0.2 {}
+T {Power-down} 4200 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -600 0 0 {name=MPPDINV l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -630 0 1 {name=l139 lab=VDDA}
+C {lab_pin.sym} 4180 -600 0 0 {name=l140 lab=PD}
+C {lab_pin.sym} 4220 -570 0 1 {name=l141 lab=PDB}
+C {lab_pin.sym} 4220 -600 0 1 {name=l142 lab=VDDA}
+T {static: long, off in power-down} 4280 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -400 0 0 {name=MNPDINV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -430 0 1 {name=l143 lab=PDB}
+C {lab_pin.sym} 4180 -400 0 0 {name=l144 lab=PD}
+C {lab_pin.sym} 4220 -370 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 4220 -400 0 1 {name=l146 lab=VSS}
+T {static: small} 4280 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -200 0 0 {name=MNPDBIAS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -230 0 1 {name=l147 lab=IBIAS}
+C {lab_pin.sym} 4180 -200 0 0 {name=l148 lab=PD}
+C {lab_pin.sym} 4220 -170 0 1 {name=l149 lab=VSS}
+C {lab_pin.sym} 4220 -200 0 1 {name=l150 lab=VSS}
+T {sinks the 10 uA bias, IBIAS about 10 mV} 4280 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=MNPDVBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -30 0 1 {name=l151 lab=VBN}
+C {lab_pin.sym} 4180 0 0 0 {name=l152 lab=PD}
+C {lab_pin.sym} 4220 30 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 4220 0 0 1 {name=l154 lab=VSS}
+T {holds the sinks and MNLSINK off} 4280 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 200 0 0 {name=MPPDVBP l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 170 0 1 {name=l155 lab=VDDA}
+C {lab_pin.sym} 4180 200 0 0 {name=l156 lab=PDB}
+C {lab_pin.sym} 4220 230 0 1 {name=l157 lab=VBP_DIODE}
+C {lab_pin.sym} 4220 200 0 1 {name=l158 lab=VDDA}
+T {holds the sources, MPSHIFT and the follower tail off} 4280 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 400 0 0 {name=MNPDSU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 370 0 1 {name=l159 lab=SU}
+C {lab_pin.sym} 4180 400 0 0 {name=l160 lab=PD}
+C {lab_pin.sym} 4220 430 0 1 {name=l161 lab=VSS}
+C {lab_pin.sym} 4220 400 0 1 {name=l162 lab=VSS}
+T {smallest: SU swings at every compare} 4280 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 600 0 0 {name=MPPDSD l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 570 0 1 {name=l163 lab=VDDA}
+C {lab_pin.sym} 4180 600 0 0 {name=l164 lab=PDB}
+C {lab_pin.sym} 4220 630 0 1 {name=l165 lab=SD}
+C {lab_pin.sym} 4220 600 0 1 {name=l166 lab=VDDA}
+T {narrow: SD swings at every compare} 4280 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 800 0 0 {name=MPPDGUARD l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 770 0 1 {name=l167 lab=VDDA}
+C {lab_pin.sym} 4180 800 0 0 {name=l168 lab=PDB}
+C {lab_pin.sym} 4220 830 0 1 {name=l169 lab=GUARD}
+C {lab_pin.sym} 4220 800 0 1 {name=l170 lab=VDDA}
+T {holds GUARD at VDDA, so the leak through MNSELTEST lifts SENSE and MNSELOUT sees a negative gate-source voltage} 4280 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -600 0 0 {name=MNPDDUMP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 -630 0 1 {name=l171 lab=DUMP}
+C {lab_pin.sym} 4780 -600 0 0 {name=l172 lab=PD}
+C {lab_pin.sym} 4820 -570 0 1 {name=l173 lab=VSS}
+C {lab_pin.sym} 4820 -600 0 1 {name=l174 lab=VSS}
+T {holds DUMP at VSS while the follower is off} 4880 -620 0 0 0.2 0.2 {}
+T {PD holds every bias off and sinks the IBIAS current. SU is held at VSS and SD at VDDA, so MPUO and MNDO} 4200 950 0 0 0.2 0.2 {}
+T {stay reverse-biased against CP_OUT.} 4200 980 0 0 0.2 0.2 {}
+T {With the follower off, a floating DUMP decays for tens of microseconds, and the follower's input pair couples} 4200 1030 0 0 0.2 0.2 {}
+T {that fall into CP_OUT. MNPDDUMP pulls DUMP to VSS at once instead.} 4200 1060 0 0 0.2 0.2 {}
+T {An NMOS leaks least at L = 0.13 um and a PMOS at a long channel, so the power-down devices use those lengths.} 4200 1110 0 0 0.2 0.2 {}
