@@ -19,10 +19,13 @@ rreset reset_source RESETN 1k
 vtm_up TM_UP 0 0
 vtm_dn TM_DN 0 0
 vtm_meas TM_MEAS 0 0
+varm ARM 0 {vdd}
+vpd PD 0 0
 ctest_pad TEST 0 1p
 rtest_pad TEST 0 10meg
 
-xdut VDDA VDDD 0 REF FB IBIAS RESETN TM_UP TM_DN TM_MEAS CP_OUT TEST charge_path
+xdut VDDA VDDD 0 REF FB ARM PD IBIAS RESETN TM_UP TM_DN TM_MEAS CP_OUT TEST REF_C UPDN
++ charge_path
 
 * window starts, before the earlier edge of each compare
 .csparam supply={vdd}

@@ -1,6 +1,7 @@
 path_860: divide by 860 across reload and handover, one compare
 
 .include ../spice/auric_pump.spice
+.include ../spice/counters_cosim.spice
 .include ../spice/loop_filter.spice
 .include path_core.inc
 

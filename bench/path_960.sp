@@ -1,6 +1,7 @@
 path_960: divide by 960 across reload and handover, one compare
 
 .include ../spice/auric_pump.spice
+.include ../spice/counters_cosim.spice
 .include ../spice/loop_filter.spice
 .include path_core.inc
 

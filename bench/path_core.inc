@@ -34,7 +34,7 @@ rreset reset_source RESETN 1k
 * bias current from the bench
 ibias VDDA IBIAS 10u
 
-* channel word and test pins, static
+* channel word, test and mode pins, static
 vch6 CH6 0 {vdd*ch_bit6}
 vch5 CH5 0 {vdd*ch_bit5}
 vch4 CH4 0 {vdd*ch_bit4}
@@ -45,13 +45,15 @@ vch0 CH0 0 {vdd*ch_bit0}
 vtm_up TM_UP 0 0
 vtm_dn TM_DN 0 0
 vtm_meas TM_MEAS 0 0
+vpd PD 0 0
+vhold HOLD 0 0
 
 * test pin parked on the tester's pad capacitance
 ctest_pad TEST 0 1p
 rtest_pad TEST 0 10meg
 
 xdut VDDA VDDD 0 CK REF IBIAS RESETN CH6 CH5 CH4 CH3 CH2 CH1 CH0
-+ TM_UP TM_DN TM_MEAS CP_OUT TEST auric_pump
++ TM_UP TM_DN TM_MEAS PD HOLD LOCK CP_OUT TEST auric_pump
 
 * ring started from one legal one-token state
 * The operating point of the dynamic ring has no single answer, and the state that it picked moved PO,

@@ -1,6 +1,7 @@
 path_long_960: two whole compare cycles at N = 960, locked to the reference
 
 .include ../spice/auric_pump.spice
+.include ../spice/counters_cosim.spice
 .include ../spice/loop_filter.spice
 .include path_core.inc
 

@@ -30,10 +30,13 @@ rreset reset_source RESETN 1k
 vtm_up TM_UP 0 0
 vtm_dn TM_DN 0 0
 vtm_meas TM_MEAS 0 0
+varm ARM 0 {vdd}
+vpd PD 0 0
 ctest_pad TEST 0 1p
 rtest_pad TEST 0 10meg
 
-xdut VDDA VDDD 0 REF FB IBIAS RESETN TM_UP TM_DN TM_MEAS CP_OUT TEST charge_path
+xdut VDDA VDDD 0 REF FB ARM PD IBIAS RESETN TM_UP TM_DN TM_MEAS CP_OUT TEST REF_C UPDN
++ charge_path
 
 * output held at 0.35 V, and the source's current is the pump's output
 * The loop filter would leave 0.3 to 0.4 V during the 200 ns compares.

@@ -29,8 +29,12 @@ vlow low_source 0 0
 * test mode as the tester runs it: RESETN high, TM_MEAS high
 rreset_forced high_source RESETN_FORCED 1k
 rmeas_forced high_source TM_MEAS_FORCED 1k
-xforced VDDA VDDD 0 REF_FORCED FB_FORCED IBIAS_FORCED RESETN_FORCED TM_UP_FORCED TM_DN_FORCED
-+ TM_MEAS_FORCED CP_FORCED TEST_FORCED charge_path
+* counters free to arm the PFD, so that TM_MEAS alone must hold it in reset
+rarm_forced high_source ARM_FORCED 1k
+rpd_forced low_source PD_FORCED 1k
+xforced VDDA VDDD 0 REF_FORCED FB_FORCED ARM_FORCED PD_FORCED IBIAS_FORCED RESETN_FORCED TM_UP_FORCED TM_DN_FORCED
++ TM_MEAS_FORCED CP_FORCED TEST_FORCED REF_C_FORCED UPDN_FORCED
++ charge_path
 
 * CP_OUT on the discharged loop filter, which the tester can't reach
 xfilter CP_FORCED VCTRL 0 loop_filter
@@ -48,10 +52,13 @@ rref_pumping ref_pumping_source REF_PUMPING 1k
 vfb_pumping fb_pumping_source 0 pwl(0 0 1u 0 1.0002u {vdd*dn_on})
 rfb_pumping fb_pumping_source FB_PUMPING 1k
 rmeas_pumping low_source TM_MEAS_PUMPING 1k
+rarm_pumping high_source ARM_PUMPING 1k
+rpd_pumping low_source PD_PUMPING 1k
 rtm_up_pumping low_source TM_UP_PUMPING 1k
 rtm_dn_pumping low_source TM_DN_PUMPING 1k
-xpumping VDDA VDDD 0 REF_PUMPING FB_PUMPING IBIAS_PUMPING RESETN_PUMPING TM_UP_PUMPING TM_DN_PUMPING
-+ TM_MEAS_PUMPING CP_PUMPING TEST_PUMPING charge_path
+xpumping VDDA VDDD 0 REF_PUMPING FB_PUMPING ARM_PUMPING PD_PUMPING IBIAS_PUMPING RESETN_PUMPING TM_UP_PUMPING TM_DN_PUMPING
++ TM_MEAS_PUMPING CP_PUMPING TEST_PUMPING REF_C_PUMPING UPDN_PUMPING
++ charge_path
 vout CP_PUMPING 0 0.35
 vtest_pumping TEST_PUMPING 0 0.35
 

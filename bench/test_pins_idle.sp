@@ -10,7 +10,7 @@ vddd VDDD 0 pwl(0 0 200n {vdd})
 ibias_released VDDA IBIAS_RELEASED pwl(0 0 200n 10u)
 ibias_held VDDA IBIAS_HELD pwl(0 0 200n 10u)
 
-* static pins through 1 kOhm: test pins high, TM_MEAS, REF and FB low
+* static pins through 1 kOhm: test pins and ARM high, TM_MEAS, PD, REF and FB low
 vhigh high_source 0 pwl(0 0 200n {vdd})
 vlow low_source 0 0
 rtm_up_released high_source TM_UP_RELEASED 1k
@@ -18,11 +18,15 @@ rtm_dn_released high_source TM_DN_RELEASED 1k
 rmeas_released low_source TM_MEAS_RELEASED 1k
 rref_released low_source REF_RELEASED 1k
 rfb_released low_source FB_RELEASED 1k
+rarm_released high_source ARM_RELEASED 1k
+rpd_released low_source PD_RELEASED 1k
 rtm_up_held high_source TM_UP_HELD 1k
 rtm_dn_held high_source TM_DN_HELD 1k
 rmeas_held low_source TM_MEAS_HELD 1k
 rref_held low_source REF_HELD 1k
 rfb_held low_source FB_HELD 1k
+rarm_held high_source ARM_HELD 1k
+rpd_held low_source PD_HELD 1k
 
 * RESETN released at 500 ns in one case and held low in the other
 * Start low in both, because with RESETN high from time zero the PFD would sit in its reset loop's
@@ -31,10 +35,12 @@ vreset reset_source 0 pwl(0 0 500n 0 500.2n {vdd})
 rreset_released reset_source RESETN_RELEASED 1k
 rreset_held low_source RESETN_HELD 1k
 
-xreleased VDDA VDDD 0 REF_RELEASED FB_RELEASED IBIAS_RELEASED RESETN_RELEASED TM_UP_RELEASED
-+ TM_DN_RELEASED TM_MEAS_RELEASED CP_RELEASED TEST_RELEASED charge_path
-xheld VDDA VDDD 0 REF_HELD FB_HELD IBIAS_HELD RESETN_HELD TM_UP_HELD
-+ TM_DN_HELD TM_MEAS_HELD CP_HELD TEST_HELD charge_path
+xreleased VDDA VDDD 0 REF_RELEASED FB_RELEASED ARM_RELEASED PD_RELEASED IBIAS_RELEASED RESETN_RELEASED TM_UP_RELEASED
++ TM_DN_RELEASED TM_MEAS_RELEASED CP_RELEASED TEST_RELEASED REF_C_RELEASED UPDN_RELEASED
++ charge_path
+xheld VDDA VDDD 0 REF_HELD FB_HELD ARM_HELD PD_HELD IBIAS_HELD RESETN_HELD TM_UP_HELD
++ TM_DN_HELD TM_MEAS_HELD CP_HELD TEST_HELD REF_C_HELD UPDN_HELD
++ charge_path
 
 * CP_OUT held at 0.35 V, TEST tied to VSS
 * The off pass device from TEST to the sense gate leaks from CP_OUT into TEST, most with TEST at VSS.

@@ -15,6 +15,13 @@ module synth_loop #(
     parameter real Q_FIXED_DN = 0.0,
     parameter real I_LEAK     = 0.0,
 
+    // sleep and resume: leakage into CP_OUT while asleep, and how the divider restarts
+    parameter real I_SLEEP      = 0.0,
+    parameter int  ALIGNED      = 1,
+    parameter real ALIGN_CYCLES = 4.0,
+    parameter real ARM_NS       = 20.0,
+    parameter real RESUME_PHASE = 0.5,
+
     // loop filter, as drawn in cap_cmim and rppd
     parameter real R1 = 56e3,
     parameter real C1 = 200e-12,
@@ -34,8 +41,9 @@ module synth_loop #(
     parameter real FB_PULSE_NS   = 4.0,
     parameter real STEP_NS       = 2.0
 ) (
-    input  int  modulus,
-    output real vco_hz,
+    input  int   modulus,
+    input  logic awake,
+    output real  vco_hz,
     output real v_tune
 );
 
@@ -43,6 +51,8 @@ module synth_loop #(
 
     logic ref_in = 1'b0;
     logic fb_in = 1'b0;
+    logic armed = 1'b1;
+    logic counting = 1'b1;
     logic up, dn;
     real charge;
 
@@ -54,7 +64,7 @@ module synth_loop #(
         .I_UP(I_UP), .I_DN(I_DN), .G_UP(G_UP), .G_DN(G_DN), .V_REF(V_REF), .T_RESET(T_RESET), .T_SKEW(T_SKEW),
         .Q_FIXED_UP(Q_FIXED_UP), .Q_FIXED_DN(Q_FIXED_DN), .I_LEAK(I_LEAK)
     ) compare (
-        .ref_in(ref_in), .fb_in(fb_in), .resetn(1'b1), .v_out(v_cp), .up(up), .dn(dn), .charge(charge)
+        .ref_in(ref_in), .fb_in(fb_in), .resetn(armed), .v_out(v_cp), .up(up), .dn(dn), .charge(charge)
     );
 
     real charge_seen = 0.0;
@@ -92,6 +102,32 @@ module synth_loop #(
         end
     end
 
+    // Sleep: the compare is held in reset and the divider stops at once
+    always @(negedge awake) begin
+        armed = 1'b0;
+        counting = 1'b0;
+    end
+
+    // Resume. Aligned, as the counters do it: the divider restarts on the next REF edge, with the
+    // synchroniser's latency taken off the count so that the first FB edge comes ALIGN_CYCLES of
+    // the carrier late, and the compare is armed after that REF edge has passed. Otherwise the
+    // divider resumes from RESUME_PHASE of its count, armed at once. The count is set half a step
+    // after the edge, where it holds the count at the end of the current step.
+    always @(posedge awake) begin
+        if (ALIGNED != 0) begin
+            @(posedge ref_in);
+            #(STEP_NS / 2);
+            cycles = -ALIGN_CYCLES + frequency(v_tune) * STEP_S;
+            counting = 1'b1;
+            #(ARM_NS - STEP_NS / 2);
+            armed = 1'b1;
+        end else begin
+            cycles = RESUME_PHASE * modulus;
+            counting = 1'b1;
+            armed = 1'b1;
+        end
+    end
+
     // The loop starts with every filter capacitor at V_START (0.35 V, 915.5 MHz, half a channel
     // above 915), the divider count at zero and the first REF edge 500 ns in, so before the hop
     // it must pull in both the frequency and a phase error of about half a reference period.
@@ -105,7 +141,7 @@ module synth_loop #(
         forever begin
             // Divide: schedule the FB edge inside the next step if the count reaches the modulus
             f_now = frequency(v_tune);
-            advance_cycles = f_now * STEP_S;
+            advance_cycles = counting ? f_now * STEP_S : 0.0;
             if (cycles + advance_cycles >= modulus) begin
                 fb_in <= #((modulus - cycles) / f_now * 1e9) 1'b1;
                 fb_in <= #((modulus - cycles) / f_now * 1e9 + FB_PULSE_NS) 1'b0;
@@ -118,7 +154,7 @@ module synth_loop #(
 
             // Take the pump's charge of the step as a steady current over it
             compare.advance();
-            i_pump = (charge - charge_seen) / STEP_S;
+            i_pump = awake ? (charge - charge_seen) / STEP_S : I_SLEEP;
             charge_seen = charge;
 
             // Integrate the filter by Heun's method

@@ -110,7 +110,7 @@ class Decks(unittest.TestCase):
     def test_dc_deck(self):
         text = model_bench.dc_deck("/run/header.spice", "/run/cells.spice")
         self.assertTrue(text.splitlines()[0].startswith("model bench"))
-        self.assertIn("xpump VDDA 0 IBIAS TM_MEAS GUO GUD GDO GDD SU SD CP_OUT TEST DUMP VBP VBP VBN pump", text)
+        self.assertIn("xpump VDDA 0 IBIAS 0 TM_MEAS GUO GUD GDO GDD SU SD CP_OUT TEST DUMP VBP VBP VBN pump", text)
         self.assertIn("xfollower VDDA 0 CP_OUT DUMP DUMP VBP follower", text)
         self.assertEqual(text.count("dc vcp 0.3 0.4 0.05"), 3)
         self.assertLess(text.index("i_up_0p40"), text.index("alterparam upon=0"))
@@ -378,6 +378,68 @@ class Hop(unittest.TestCase):
                 model_bench.read_trace(CASES / f"model_hop_{name}.dat")
         with self.assertRaises(OSError):
             model_bench.read_trace(CASES / "model_hop_absent.dat")
+
+
+class Sleep(unittest.TestCase):
+    def trace(self, folder, samples, sleep_us=2.0, wake_us=3.0):
+        path = Path(folder) / "relock.dat"
+        lines = [f"# sleep_us {sleep_us:.3f} wake_us {wake_us:.3f} channel 915"]
+        lines += [f"{moment:.4f} {frequency:.3f} 0.35" for moment, frequency in samples]
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def test_relock_known_answer(self):
+        print("model bench: relock after a sleep")
+        samples = [(0.5, 915.5e6), (1.0, 915e6), (2.0, 915e6), (3.5, 915.4e6), (4.0, 914.98e6),
+                   (5.0, 915.005e6), (6.0, 915e6)]
+        with tempfile.TemporaryDirectory() as folder:
+            relocked, window = model_bench.relock_figures(self.trace(folder, samples))
+        self.assertAlmostEqual(relocked, 2.0)
+        self.assertAlmostEqual(window, 3.0)
+
+    def test_never_relocks(self):
+        samples = [(1.0, 915e6), (2.0, 915e6), (4.0, 915e6), (6.0, 915.02e6)]
+        with tempfile.TemporaryDirectory() as folder:
+            relocked, window = model_bench.relock_figures(self.trace(folder, samples))
+        self.assertIsNone(relocked)
+        self.assertAlmostEqual(window, 3.0)
+
+    def test_unlocked_sleep_or_bad_header_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(ValueError):
+                model_bench.relock_figures(self.trace(folder, [(1.0, 915.5e6), (2.0, 915.5e6), (4.0, 915e6)]))
+            with self.assertRaises(ValueError):
+                model_bench.relock_figures(self.trace(folder, [(1.0, 915e6), (4.0, 915e6)], wake_us=1.0))
+            path = Path(folder) / "hop.dat"
+            path.write_text("# hop_us 2.000 channel 915\n1.0 915e6 0.35\n3.0 915e6 0.35\n")
+            with self.assertRaises(ValueError):
+                model_bench.relock_figures(path)
+            path.write_text("# sleep_us two wake_us 3 channel 915\n1.0 915e6 0.35\n")
+            with self.assertRaises(ValueError):
+                model_bench.read_trace(path)
+
+    def test_sleep_current_takes_the_larger_magnitude_with_its_sign(self):
+        print("model bench: sleep current from the power-down cases")
+        for currents, expected in (([0.12, -0.31], -0.31e-9), ([-0.31, 0.12], -0.31e-9), ([0.05, 0.2], 0.2e-9)):
+            with self.subTest(currents=currents):
+                self.assertAlmostEqual(model_bench.sleep_current(currents), expected, places=15)
+        with self.assertRaises(ValueError):
+            model_bench.sleep_current([])
+
+    def test_leakage_deck_takes_the_signoff_netlist_and_the_mode(self):
+        template = "title\n.include ../spice/charge_path.spice\n.param vout=0.35\n.param mode=0\n.end\n"
+        deck = model_bench.leakage_deck("/h.lib", "/n.spice", template, 1)
+        self.assertIn(f".include /h.lib\n.include /n.spice\n.include {ROOT}/spice/charge_path.spice\n", deck)
+        self.assertIn(".param mode=1\n", deck)
+        self.assertIn(".param vout=0.35\n", deck)
+        self.assertNotIn("../spice/charge_path.spice", deck)
+        with self.assertRaises(ValueError):
+            model_bench.leakage_deck("/h.lib", "/n.spice", "title\n.param mode=0\n.end\n", 0)
+
+    def test_leakage_testbench_has_its_lines(self):
+        deck = model_bench.leakage_deck("/h.lib", "/n.spice", model_bench.LEAKAGE_DECK.read_text(), 0)
+        for name in model_bench.SLEEP_MEASURES:
+            self.assertIn(f".meas tran {name} ", deck)
 
 
 class Command(unittest.TestCase):

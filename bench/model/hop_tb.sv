@@ -26,7 +26,7 @@ module hop_tb #(
         .I_UP(I_UP), .I_DN(I_DN), .G_UP(G_UP), .G_DN(G_DN), .V_REF(V_REF), .T_RESET(T_RESET), .T_SKEW(T_SKEW),
         .Q_FIXED_UP(Q_FIXED_UP), .Q_FIXED_DN(Q_FIXED_DN), .I_LEAK(I_LEAK)
     ) loop (
-        .modulus(modulus), .vco_hz(vco_hz), .v_tune(v_tune)
+        .modulus(modulus), .awake(1'b1), .vco_hz(vco_hz), .v_tune(v_tune)
     );
 
     string trace;

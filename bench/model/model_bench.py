@@ -37,6 +37,18 @@ HOP_US = 400.0
 STOP_US = 1000.0
 BAND_HZ = 10e3
 
+# Sleep of the loop model: 1 ms asleep, woken 1 ns after a REF edge, so that the aligned resume
+# waits a whole reference period and the others resume at these shares of the divider's count
+SLEEP_US = 400.5
+ASLEEP_US = 1000.0
+AWAKE_US = 300.0
+RESUME_PHASES = (0.1, 0.3, 0.5, 0.7, 0.9)
+FILTER_FARADS = 215e-12
+LEAKAGE_DECK = ROOT / "bench" / "cp_leakage.sp"
+# power-down with DUMP started at VSS and at VDDA
+SLEEP_MODES = (0, 1)
+SLEEP_MEASURES = ("cp_na",)
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -113,9 +125,11 @@ def compare_deck(header, netlist, level, compares):
         "vtm_up TM_UP 0 0",
         "vtm_dn TM_DN 0 0",
         "vtm_meas TM_MEAS 0 0",
+        "varm ARM 0 {vdd}",
+        "vpd PD 0 0",
         "ctest_pad TEST 0 1p",
         "rtest_pad TEST 0 10meg",
-        "xdut VDDA VDDD 0 REF FB IBIAS RESETN TM_UP TM_DN TM_MEAS CP_OUT TEST charge_path",
+        "xdut VDDA VDDD 0 REF FB ARM PD IBIAS RESETN TM_UP TM_DN TM_MEAS CP_OUT TEST REF_C UPDN charge_path",
         f"vprobe CP_OUT 0 {level:g}",
         "",
         ".save i(vprobe) v(xdut.ref_b) v(xdut.fb_b) v(xdut.up) v(xdut.dn)",
@@ -170,7 +184,7 @@ def dc_deck(header, netlist):
         f"vcp CP_OUT 0 {REFERENCE_LEVEL:g}",
         f"vtest TEST 0 {REFERENCE_LEVEL:g}",
         "vtm_meas TM_MEAS 0 0",
-        "xpump VDDA 0 IBIAS TM_MEAS GUO GUD GDO GDD SU SD CP_OUT TEST DUMP VBP VBP VBN pump",
+        "xpump VDDA 0 IBIAS 0 TM_MEAS GUO GUD GDO GDD SU SD CP_OUT TEST DUMP VBP VBP VBN pump",
         "xfollower VDDA 0 CP_OUT DUMP DUMP VBP follower",
         "",
         ".control",
@@ -183,6 +197,25 @@ def dc_deck(header, netlist):
     lines += ["", "* Both on DUMP", "alterparam dnon=0", "reset", sweep,
               f"meas dc i_leak find i(vcp) at={REFERENCE_LEVEL:g}", "quit", ".endc", "", ".end", ""]
     return "\n".join(lines)
+
+
+def leakage_deck(header, netlist, template, mode):
+    """The leakage testbench in one of its modes, at the reference level, with the signoff header and
+    netlist in place of its include."""
+    include = ".include ../spice/charge_path.spice"
+    for line in (include, ".param vout=0.35", ".param mode=0"):
+        if template.count(line) != 1:
+            raise ValueError(f"the leakage testbench has {template.count(line)} copies of {line!r}, expected one")
+    deck = template.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT}/spice/charge_path.spice")
+    deck = deck.replace(".param vout=0.35", f".param vout={REFERENCE_LEVEL:g}")
+    return deck.replace(".param mode=0", f".param mode={mode:d}")
+
+
+def sleep_current(currents_na):
+    """Leakage into CP_OUT while asleep, in A: the power-down case of the larger magnitude, with its sign."""
+    if not currents_na:
+        raise ValueError("no power-down leakage")
+    return max(currents_na, key=abs) * 1e-9
 
 
 def dc_measures():
@@ -319,19 +352,22 @@ def ideal_error(compares, model):
 
 
 def read_trace(path):
-    """Read the hop trace: a header with the hop time and channel, then time in us and frequency in Hz."""
+    """Read a loop trace: a header of names and numbers, then time in us and frequency in Hz."""
     with open(path) as handle:
         header = handle.readline().split()
-        if len(header) != 5 or header[0] != "#" or header[1] != "hop_us" or header[3] != "channel":
+        if len(header) < 3 or header[0] != "#" or len(header) % 2 != 1:
             raise ValueError(f"{path}: no trace header")
-        hop_us, channel = float(header[2]), int(header[4])
+        try:
+            fields = {name: float(value) for name, value in zip(header[1::2], header[2::2])}
+        except ValueError:
+            raise ValueError(f"{path}: garbled trace header") from None
         times, frequencies = [], []
         for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) < 2:
-                raise ValueError(f"{path}:{number}: {len(fields)} fields")
+            columns = line.split()
+            if len(columns) < 2:
+                raise ValueError(f"{path}:{number}: {len(columns)} fields")
             try:
-                moment, frequency = float(fields[0]), float(fields[1])
+                moment, frequency = float(columns[0]), float(columns[1])
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a number") from None
             if not (math.isfinite(moment) and math.isfinite(frequency)):
@@ -340,7 +376,13 @@ def read_trace(path):
                 raise ValueError(f"{path}:{number}: time runs backwards")
             times.append(moment)
             frequencies.append(frequency)
-    return hop_us, channel, times, frequencies
+    return fields, times, frequencies
+
+
+def header_field(fields, name, path):
+    if name not in fields:
+        raise ValueError(f"{path}: the trace header has no {name}")
+    return fields[name]
 
 
 def settle_time(times, frequencies, start, stop, target, band):
@@ -370,7 +412,8 @@ def hop_figures(path, reference_hz=1e6):
     The loop must be locked to the first channel before the hop, or the hop
     measures nothing. The settling time is None when the loop never settles.
     """
-    hop_us, channel, times, frequencies = read_trace(path)
+    fields, times, frequencies = read_trace(path)
+    hop_us, channel = header_field(fields, "hop_us", path), int(header_field(fields, "channel", path))
     locked = settle_time(times, frequencies, 0.0, hop_us, channel * reference_hz, BAND_HZ)
     if locked is None:
         raise ValueError(f"the loop is not locked to channel {channel} at the hop")
@@ -378,6 +421,24 @@ def hop_figures(path, reference_hz=1e6):
         raise ValueError("the trace ends before the hop")
     settled = settle_time(times, frequencies, hop_us, times[-1], (channel + 1) * reference_hz, BAND_HZ)
     return locked, settled, times[-1] - hop_us
+
+
+def relock_figures(path, reference_hz=1e6):
+    """Relock time after the wake of a sleep trace, and the window after the wake, in us.
+
+    The loop must be locked before it sleeps. The relock time is None when the
+    loop never returns within BAND_HZ of its channel.
+    """
+    fields, times, frequencies = read_trace(path)
+    sleep_us, wake_us = header_field(fields, "sleep_us", path), header_field(fields, "wake_us", path)
+    target = int(header_field(fields, "channel", path)) * reference_hz
+    if wake_us <= sleep_us:
+        raise ValueError(f"{path}: wakes at {wake_us} us, before it sleeps at {sleep_us} us")
+    if settle_time(times, frequencies, 0.0, sleep_us, target, BAND_HZ) is None:
+        raise ValueError(f"the loop is not locked when it goes to sleep at {sleep_us} us")
+    if times[-1] <= wake_us:
+        raise ValueError("the trace ends before the wake")
+    return settle_time(times, frequencies, wake_us, times[-1], target, BAND_HZ), times[-1] - wake_us
 
 
 def run(command, log, cwd):
@@ -437,6 +498,8 @@ def main():
     decks = {f"compares_{level_tag(level)}": compare_deck(header, netlist, level, judged_compares) for level in LEVELS}
     decks["parameters"] = compare_deck(header, netlist, REFERENCE_LEVEL, parameter_compares)
     decks["dc"] = dc_deck(header, netlist)
+    for mode in SLEEP_MODES:
+        decks[f"leakage_{mode}"] = leakage_deck(header, netlist, LEAKAGE_DECK.read_text(), mode)
     logs = simulate(folder, decks, max(1, arguments.jobs))
 
     # Take the model's parameters from the block runs
@@ -482,6 +545,31 @@ def main():
         print(f"the loop had not settled {window:.0f} us after the hop")
         settled = window
     print(f"settle_us = {settled:.4g}")
+
+    # Sleep 1 ms on the measured power-down leakage, wake, and relock with and without the aligned resume
+    sleeping = [parse_measures(logs[f"leakage_{mode}"], SLEEP_MEASURES)["cp_na"] for mode in SLEEP_MODES]
+    parameters["I_SLEEP"] = sleep_current(sleeping)
+    print(f"i_sleep_pa = {parameters['I_SLEEP'] * 1e12:.4g}")
+    print(f"sleep_drift_mv_per_ms = {parameters['I_SLEEP'] / FILTER_FARADS:.4g}")
+    loop = [ROOT / "bench" / "model" / "relock_tb.sv", ROOT / "model" / "synth_loop.sv", *model_sources]
+    runs = {"relock_aligned": dict(ALIGNED=1)}
+    runs.update({f"relock_phase_{round(phase * 100):02d}": dict(ALIGNED=0, RESUME_PHASE=phase)
+                 for phase in RESUME_PHASES})
+    sleep = dict(parameters, CHANNEL=CHANNEL, SLEEP_US=SLEEP_US, ASLEEP_US=ASLEEP_US,
+                 STOP_US=SLEEP_US + ASLEEP_US + AWAKE_US)
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        for job in [pool.submit(icarus, folder, "relock_tb", loop, dict(sleep, **resume), name,
+                                [f"+trace={folder / (name + '.dat')}"]) for name, resume in runs.items()]:
+            job.result()
+    relock = {}
+    for name in runs:
+        relock[name], window = relock_figures(folder / f"{name}.dat")
+        if relock[name] is None:
+            print(f"{name}: the loop had not relocked {window:.0f} us after the wake")
+            relock[name] = window
+        print(f"{name}_us = {relock[name]:.4g}")
+    print(f"relock_us = {relock['relock_aligned']:.4g}")
+    print(f"relock_unaligned_us = {max(value for name, value in relock.items() if name != 'relock_aligned'):.4g}")
 
 
 if __name__ == "__main__":
