@@ -17,7 +17,7 @@ vddd vddd 0 {vdd}
 vck ck_src 0 pulse(0 {vdd} {tfirst-20p} 40p 40p {thigh-40p} {tck})
 rck ck_src ck 1k
 
-xdut vdda 0 ck div5 po prescaler
+xdut vdda 0 ck div5 po 0 prescaler
 .ic v(xdut.n0)={s0*vdd} v(xdut.n1)={s1*vdd} v(xdut.n2)={s2*vdd} v(xdut.n3)={s3*vdd} v(xdut.n4)={s4*vdd}
 
 * counters' clock buffer and its load

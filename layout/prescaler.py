@@ -21,6 +21,8 @@ SWITCH = (1.3, 2)
 KEEPER = (0.6, 2)
 KEEPER_STAGE = 3
 BUFFER = [{"pmos": (0.3, 1), "nmos": (0.2, 1)}, {"pmos": (0.6, 1), "nmos": (0.4, 1)}]
+# PD cut in series with the first PMOS and PD clamp across the first NMOS
+POWER_DOWN = {"pmos": (0.6, 1), "nmos": (0.15, 1)}
 
 # Layers
 ACTIV = (1, 0)
@@ -280,20 +282,46 @@ for index, stage in enumerate(STAGES):
     straps.append(out)
     previous = out
 
-# Add the PO buffer, two inverters after the last stage
-inputs = previous
-for stage in BUFFER:
-    upper = Device("pmos", stage["pmos"], inputs + CLEAR - 0.15)
-    lower = Device("nmos", stage["nmos"], inputs + CLEAR - 0.15)
-    pmos_devices.append(upper)
-    upper.to_y(0, RAIL_P[0])
-    lower.to_y(0, RAIL_N[1])
-    out = max(upper.x(1), lower.x(1)) + CLEAR
-    upper.jog(1, out)
-    lower.jog(1, out)
-    strap(out, -WIRE, Y_PMOS + WIRE)
-    data_route(inputs, gate_bar([upper, lower], Y_DATA, "Metal1", single=True))
-    inputs = out
+# Add the PO buffer, a NOR of n4 and PD and then an inverter
+first, second = BUFFER
+upper = Device("pmos", first["pmos"], previous + CLEAR - 0.15)
+lower = Device("nmos", first["nmos"], previous + CLEAR - 0.15)
+cut = Device("pmos", POWER_DOWN["pmos"], upper.active.right + GAP)
+clamp = Device("nmos", POWER_DOWN["nmos"], lower.active.right + GAP)
+pmos_devices += [upper, cut]
+out = max(cut.x(1), clamp.x(1)) + CLEAR
+
+# Join the n4 device to the cut on VDDA
+box(METAL1, upper.x(1), Y_PMOS, cut.x(0), Y_PMOS + WIRE)
+cut.to_y(1, RAIL_P[0])
+lower.to_y(0, RAIL_N[1])
+clamp.to_y(1, RAIL_N[1])
+
+# Bring po_b out under the cut on the PMOS bus, and over the clamp's source
+upper.to_y(0, PMOS_BUS[0])
+box(METAL1, upper.x(0) - WIRE / 2, PMOS_BUS[0], out, PMOS_BUS[1])
+box(METAL1, lower.x(1), -WIRE, clamp.x(0), 0)
+clamp.to_y(0, NMOS_JOG[1])
+box(METAL1, clamp.x(0) - WIRE / 2, NMOS_JOG[0], out, NMOS_JOG[1])
+strap(out, NMOS_JOG[0], PMOS_BUS[1])
+
+# Gate the NOR from n4 and PD
+data_route(previous, gate_bar([upper, lower], Y_DATA, "Metal1", single=True))
+pd_x = gate_bar([cut, clamp], Y_CK, "Metal2")[0]
+inputs = out
+
+# Add the output inverter
+upper = Device("pmos", second["pmos"], inputs + CLEAR - 0.15)
+lower = Device("nmos", second["nmos"], inputs + CLEAR - 0.15)
+pmos_devices.append(upper)
+upper.to_y(0, RAIL_P[0])
+lower.to_y(0, RAIL_N[1])
+out = max(upper.x(1), lower.x(1)) + CLEAR
+upper.jog(1, out)
+lower.jog(1, out)
+strap(out, -WIRE, Y_PMOS + WIRE)
+data_route(inputs, gate_bar([upper, lower], Y_DATA, "Metal1", single=True))
+inputs = out
 po_x = inputs
 width = po_x + 0.6
 
@@ -314,6 +342,9 @@ box(METAL2, switch_x - WIRE / 2, Y_SWITCH, switch_x + WIRE / 2, RAIL_P[1] + 0.3)
 box(METAL2, min(switch_x, select_x) - 0.15, RAIL_P[1], max(switch_x, select_x) + 0.15, RAIL_P[1] + 0.3)
 via(select_x, RAIL_P[1] + 0.15, "Metal2", "Metal3")
 box(METAL3, select_x - WIRE / 2, y_select, select_x + WIRE / 2, RAIL_P[1] + 0.15)
+
+# Bring PD to the top edge over the PMOS row, clear of every ring node
+box(METAL2, pd_x - WIRE / 2, Y_CK, pd_x + WIRE / 2, RAIL_P[1] + 0.3)
 
 # Draw the rails and tap the well
 box(METAL1, 0, RAIL_P[0], width, RAIL_P[1])
@@ -347,6 +378,8 @@ label(METAL1_TEXT, "VSS", 0.3, (RAIL_N[0] + RAIL_N[1]) / 2, METAL1_PIN, (0, RAIL
 label(METAL2_TEXT, "CK", 0.15, Y_CK, METAL2_PIN, (0, Y_CK - 0.14, 0.3, Y_CK + 0.14))
 label(METAL2_TEXT, "DIV5", switch_x, RAIL_P[1] + 0.15, METAL2_PIN,
       (switch_x - WIRE / 2, RAIL_P[1], switch_x + WIRE / 2, RAIL_P[1] + 0.3))
+label(METAL2_TEXT, "PD", pd_x, RAIL_P[1] + 0.15, METAL2_PIN,
+      (pd_x - WIRE / 2, RAIL_P[1], pd_x + WIRE / 2, RAIL_P[1] + 0.3))
 label(METAL1_TEXT, "PO", po_x, Y_CK, METAL1_PIN, (po_x - WIRE / 2, Y_CK - 0.2, po_x + WIRE / 2, Y_CK + 0.2))
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)

@@ -17,7 +17,7 @@ xpd_late PD_LATE PD VDDD VSS sg13g2_dlygate4sd3_1
 xheader VDDD VSS PD VDDC counter_header
 
 * prescaler and its clock buffer
-xprescaler VDDA VSS CK DIV5 PO prescaler
+xprescaler VDDA VSS CK DIV5 PO PD prescaler
 xpo_buf PO_CLK PO VDDD VSS sg13g2_buf_2
 * counters' clock tree and flip-flop clock pins, estimated
 xpo_load PO_CLK VSS cparasitic c=30f

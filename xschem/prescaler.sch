@@ -10,6 +10,7 @@ C {iopin.sym} -360 -360 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -360 -320 0 0 {name=p2 lab=CK}
 C {ipin.sym} -360 -280 0 0 {name=p3 lab=DIV5}
 C {opin.sym} -360 -240 0 0 {name=p4 lab=PO}
+C {ipin.sym} -360 -200 0 0 {name=p5 lab=PD}
 T {stage 0} -40 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MH0 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=VDDA}
@@ -179,7 +180,7 @@ C {lab_pin.sym} 1140 540 0 1 {name=l126 lab=VSS}
 T {keeper, minimum contacted width. Holds n2 low while n3 is high and CK is high (f3 grounded), so h2's charge
 can't lift n2 in the decision half period. Off while CK is low, so it never fights the n2 rise} 1210 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -120 0 0 {name=MBP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 -150 0 1 {name=l97 lab=VDDA}
+C {lab_pin.sym} 2920 -150 0 1 {name=l97 lab=po_h}
 C {lab_pin.sym} 2920 -90 0 1 {name=l98 lab=po_b}
 C {lab_pin.sym} 2880 -120 0 0 {name=l99 lab=n4}
 C {lab_pin.sym} 2920 -120 0 1 {name=l100 lab=VDDA}
@@ -190,6 +191,18 @@ C {lab_pin.sym} 2920 30 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 2880 0 0 0 {name=l103 lab=n4}
 C {lab_pin.sym} 2920 0 0 1 {name=l104 lab=VSS}
 T {near minimum} 2990 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -240 0 0 {name=MBPPD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 -270 0 1 {name=l127 lab=VDDA}
+C {lab_pin.sym} 2920 -210 0 1 {name=l128 lab=po_h}
+C {lab_pin.sym} 2880 -240 0 0 {name=l129 lab=PD}
+C {lab_pin.sym} 2920 -240 0 1 {name=l130 lab=VDDA}
+T {power-down cut on the VDDA side, twice MBP1 so that po_b rises about as fast as before} 2990 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 120 0 0 {name=MBNPD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 90 0 1 {name=l131 lab=po_b}
+C {lab_pin.sym} 2920 150 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 2880 120 0 0 {name=l133 lab=PD}
+C {lab_pin.sym} 2920 120 0 1 {name=l134 lab=VSS}
+T {minimum, holds po_b low and PO high in power-down while n4 floats} 2990 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -120 0 0 {name=MBP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -150 0 1 {name=l105 lab=VDDA}
 C {lab_pin.sym} 3320 -90 0 1 {name=l106 lab=PO}
