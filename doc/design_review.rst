@@ -370,10 +370,12 @@ were run in a fresh clone with an empty HOME.
        -0.27 nA at 0.3 V and -0.35 nA at 0.4 V at fast, 1.32 V, 85 C, 63 to
        83% of the 0.43 nA that hold and power-down may leak.
      - serious
-     - Not fixed yet. It is taken up with the power-down and hold modes,
-       whose leakage rows at 0.3 and 0.4 V it would fail. test_pins_idle
-       reads it today at 0.35 V (0.31 nA at fast, 85 C).
-     - test_pins_idle; the modes' leakage rows, once built
+     - Guarded with the modes: the TEST-side select is split into two
+       devices whose middle node a third ties to DUMP while TM_MEAS is low,
+       and in power-down the CP_OUT select opens. In hold at fast, 85 C the
+       current into CP_OUT is +0.090 and +0.061 nA at 0.3 and 0.4 V, and
+       test_pins_idle reads 0.075 nA (0.314 nA before).
+     - test_pins_idle; cp_leakage in hold and power-down at 0.3 and 0.4 V
    * - L2
      - The charge under mismatch has lost a third of its margin
      - net_charge_mismatch moved from 10.3% to 12.1% when the test-pin gates
@@ -397,3 +399,111 @@ were run in a fresh clone with an empty HOME.
        of the README and fails on a simulated layout that the target does
        not draw
 
+
+Review of the modes plan
+------------------------
+
+The modes (power-down, hold with a resume aligned to REF, and lock detect)
+were planned and their plan read by hand calculation before design work,
+with the counters' RTL, the leaf netlists and the kit's Liberty at hand. The
+plan carried the fixes below before the circuits were built. Each is covered
+by a project row at every corner unless the row says otherwise, and the
+figures come from the extracted prescaler, pump and follower with the PFD
+and the test switches as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 20 16
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The power-down current at typical could not meet 100 nA with REF
+       running, and a testbench could not see the counters
+     - REF toggling its buffer and the PFD's input stage costs about 64 nA
+       at 1 MHz, the counters' REF input about 25 nA more, and the counters
+       leak 38 nA at typical by the kit's Liberty and 1.5 uA at fast,
+       1.32 V, 85 C, while d_cosim draws no supply current.
+     - serious
+     - REF and FB are stopped at the macro's input by matched kit AND
+       gates, the counters' supply is cut by a header (48/0.5 um) with a
+       drain on the cut rail, and every output of the cut rail is forced on
+       the unswitched side. The testbench runs the counters as their
+       kit-cell netlist (249 cells) from the yosys synthesis.
+     - pd_current (rows pd_current_typical, at most 100 nA at typical, and
+       pd_current, at most 1 uA at every corner), CK stopped high and low
+   * - M2
+     - Opening the IBIAS path in power-down would leave a current-driven
+       pin with nowhere to go
+     - With the bias source still running and the path open, the pin rises
+       until a junction conducts. MNFLOOR's gate is that pin.
+     - serious
+     - An NMOS shunts IBIAS to VSS in power-down, with no series device
+       between the pin and MNFLOOR's gate. The pin sits at 5.4 to 10.2 mV
+       with 10 uA flowing.
+     - pd_current and cp_leakage print V(IBIAS); wake starts the bias from
+       power-down
+   * - M3
+     - Qualifying TM_UP and TM_DN broke the pumping reference of test_mode
+     - test_mode's pumping side relied on TM_UP forcing UP with TM_MEAS low.
+     - serious
+     - The pumping reference comes from the PFD (REF without FB, FB
+       without REF, RESETN and ARM high).
+     - test_mode (row test_current) and pfd_timing
+   * - M4
+     - ARM released on the restart edge races the FB edge that the restart
+       launches
+     - If FB and ARM reach the DN flip-flop within about 100 ps, DN can stay
+       set until the next REF edge: about 20 pC and a cycle slip.
+     - serious
+     - The counters raise ARM two PO edges after the restart's FB edge. As
+       a second guard the PFD releases its reset through a delay of 0.54 to
+       1.6 ns over the corners and asserts it at once, so an FB edge up to
+       550 ps after ARM's rise is ignored at the fast corners.
+     - counter_bench (ARM never rises on an FB edge, and before the next
+       REF edge); arm_race (row arm_race, FB at -100, 0 and +100 ps from
+       ARM, first compare's charge within the 15% of net_charge)
+   * - M5
+     - LOCK's window is lopsided
+     - The OR pulse starts 0.5 to 2 ns after its PO edge, and the PO periods
+       after a reload differ, so LOCK clears at a smaller error when REF
+       leads than when it lags.
+     - minor
+     - The window is stated as held within +-4 ns and cleared beyond
+       +-12 ns. counter_bench finds it clearing from 5 ns with REF leading
+       and 10 to 11 ns with REF lagging, at 860 and 1000 MHz.
+     - counter_bench (row logic_bench), static errors of -12 to +12 ns
+   * - M6
+     - The modes' testbenches were not costed
+     - 200 us drift transients at five corners and a 34 us LOCK run would
+       have doubled CI.
+     - minor
+     - The drift is taken as the current into CP_OUT held at 0.3 and 0.4 V,
+       LOCK is checked in the RTL testbench, and the relock in the model.
+     - the CPU time per testbench that CI prints
+
+The same work found three faults that the plan did not foresee, each fixed
+at its cause and recorded in doc/notes.md (Modes):
+
+- DIV5 forced low in power-down made the prescaler's modulus stage a static
+  inverter with CK stopped high, and its floating input (n1 at 0.35 to
+  0.39 V) drew 148 nA at typical and 3.1 uA at fast, 85 C. DIV5 is forced
+  high instead, and the ring with its PO buffer draws 0.6 nA at typical and
+  31 nA at fast, 85 C (covered by pd_current with CK stopped high).
+- With the follower off, DUMP drifted for tens of microseconds in power-down,
+  and the follower's input pair coupled up to 0.58 nA into CP_OUT while it
+  fell. DUMP is now clamped to VSS in power-down (covered by cp_leakage with
+  DUMP started at VDDA).
+- The sense select's off device (L1) took -0.27 and -0.355 nA from CP_OUT
+  at fast, 85 C in hold. It is guarded as the review of the repairs gave,
+  and hold now reads +0.090 and +0.061 nA there (covered by cp_leakage in
+  hold and by test_pins_idle, 0.075 nA at fast, 85 C).
+
+The planted fault fault_pd_switches ties the test switches' PD input to VSS
+in the charge path, a port left unwired, so that the DUMP legs stay closed
+between the pump's pulls on SU and SD in power-down. cp_leakage catches it at
+fast, 85 C (0.75 nA against 0.43 nA).

@@ -87,24 +87,32 @@ The [datasheet](doc/datasheet.md) describes the macro for a designer who integra
 
 The pulse-swallow counters (rtl/swallow_counters.sv) run on the buffered prescaler output PO. At each reload they load the swallow count S and the main count M from one channel word, hold DIV5 high for the first S prescaler periods and low for the rest of the M periods, and raise FB for the first period of each compare, so that N = 4M + S with S = ((N - 1) mod 4) + 1.
 
-CH is asynchronous to PO. It passes a two-stage synchroniser, and a synchronised word is taken at the reload only once it has held for two PO edges, so a new word acts on the first reload at least three PO edges after it changes. RESETN clears the counters at once and is released in step with PO through two flip-flops. DIV5 then stays low for three more PO edges (at least 12 carrier cycles) while the ring flushes in divide-by-4.
+CH is asynchronous to PO. It passes a two-stage synchroniser, and a synchronised word is taken at the reload only once it has held for two PO edges, so a new word acts on the first reload at least three PO edges after it changes. RESETN and PD clear the counters at once and are released in step with PO through two flip-flops. DIV5 then stays low for three more PO edges (at least 12 carrier cycles) while the ring flushes in divide-by-4.
+
+After a release of RESETN, PD or HOLD the counters wait with DIV5 and FB low for the next rising REF edge, which they take through a two-stage synchroniser (REF inverted, so that a synchroniser that was just cleared reads REF as high and a release while REF is high gives no edge). They start a compare two PO edges after the sampling edge, with the first main count two periods short, so that the first compared FB edge lands at most one PO period after its REF edge. ARM rises two PO edges after that FB edge, never on an edge where FB moves, and HOLD, PD and RESETN clear it at once. LOCK samples the OR of UP and DN through its own two-stage synchroniser and rises after 32 consecutive compares in which the OR was never seen high at two successive PO edges.
 
 | Register | Bits | Use |
 |---|---|---|
-| reset_sync | 2 | Reset synchroniser |
+| reset_sync | 2 | Release of RESETN and PD |
+| hold_sync | 2 | Release of HOLD |
 | ch_meta, ch_sync, ch_last | 7 each | Channel synchroniser, and the word one edge earlier |
+| ref_low_meta, ref_low_sync, ref_low_last | 1 each | REF synchroniser (inverted) and edge detector |
+| updn_meta, updn_sync, updn_last | 1 each | Synchroniser of the OR of UP and DN, and its value one edge earlier |
+| running | 1 | A compare has started since the release |
 | word | 7 | Channel word of the current compare |
 | main_left | 8 | Prescaler periods left in the compare |
 | swallow_left | 3 | Divide-by-5 periods left |
 | flush | 2 | Ring flush after reset |
-| div5, fb | 1 each | Outputs |
+| compared, compare_dirty | 1 each | The current compare is armed, and the OR was seen at two successive edges in it |
+| clean_compares | 6 | Consecutive clean compares, up to 32 |
+| div5, fb, arm, lock | 1 each | Outputs |
 
 Two Icarus testbenches in bench/counter/ check the logic, and each is a command bench with a row at typical:
 
 | Testbench | What it does | Figure |
 |---|---|---|
-| counter_bench | Runs the counters with a behavioural divide-by-4/5 prescaler and the real-number compare model, with the carrier at N times the 1 MHz reference. It covers every N from 860 to 960, words above 100, channel changes at the reload edge, up to four edges before it, in bursts one edge apart and at random moments, and RESETN asserted in mid-count. Each compare is checked for its modulus, its S leading divide-by-5 periods and its FB pulse, DIV5 must never change inside the prescaler's decision half period (with 1.5 ns from PO to DIV5), DIV5 must stay low for at least 8 carrier cycles after reset, and once the count has settled the model's charge per compare must not move by more than 2 fC | failures |
-| counter_reset | Starts with every register unknown, asserts RESETN with the clock stopped, clocks the counters in reset and releases it between edges | unknown_outputs |
+| counter_bench | Runs the counters with a behavioural divide-by-4/5 prescaler and the real-number compare model, with the carrier at N times the 1 MHz reference. It covers every N from 860 to 960, words above 100, channel changes at the reload edge, up to four edges before it, in bursts one edge apart and at random moments, and RESETN asserted in mid-count. Each compare is checked for its modulus, its S leading divide-by-5 periods and its FB pulse, DIV5 must never change inside the prescaler's decision half period (with 1.5 ns from PO to DIV5), DIV5 must stay low for at least 8 carrier cycles after reset, and once the count has settled the model's charge per compare must not move by more than 2 fC. HOLD and PD are asserted and released at random moments against PO and REF (some released while REF is high), with the wake sequence of PD falling under HOLD: ARM must fall at once, never rise on an edge where FB moves, and rise before the next REF edge, and the first compare's phase error must stay within one PO period. LOCK is swept with static phase errors of -12 to +12 ns at carriers of 860 and 1000 MHz: high after 32 compares within +-4 ns, cleared at 12 ns, low while ARM is low | failures |
+| counter_reset | Starts with every register unknown, asserts RESETN with the clock stopped, clocks the counters in reset and releases it between edges, then runs two compares | unknown_outputs |
 
 `make flow` (flow/counter_flow.py) takes the counters through the kit's stock OpenROAD flow with the constraints of flow/constraint.sdc: PO at 4 ns (1 GHz divided by 4), DIV5 due 1.5 ns after the clock pin, and CH and RESETN false paths into their synchronisers. It times the routed layout with its extracted parasitics in one OpenROAD session for each of the kit's slow and fast Liberty corners, with a derate of 0.95 early and 1.05 late, and then runs counter_bench on the routed netlist. In the CI run the 45 flip-flops routed with no violation, the worst setup slack was 0.636 ns (slow) and the worst hold slack 0.114 ns (fast), and the clock-to-DIV5 delay at the slow corner was 0.864 ns, which leaves about 0.6 ns of the 1.5 ns budget for the macro's DIV5 buffer. The flow takes about 2.5 minutes on 2 cores.
 
@@ -116,7 +124,7 @@ The core (prescaler, pump and follower) is drawn by one short KLayout Python scr
 
 | Cell | Size | Area | Matching and placement |
 |---|---|---|---|
-| prescaler | 28.76 x 7.64 um | 220 um2 | The five stages in ring order along one CK spine, ring inputs of 4.17 to 4.18 um, the modulus switch beside the header of stage 2, the keeper of n2 in stage 3's NMOS row, PO kept off n1 to n3, and DIV5 crossing only n2's wire on Metal3 to the keeper's select device |
+| prescaler | 29.93 x 7.64 um | 229 um2 | The five stages in ring order along one CK spine, ring inputs of 4.17 to 4.18 um, the modulus switch beside the header of stage 2, the keeper of n2 in stage 3's NMOS row, PO kept off n1 to n3, DIV5 crossing only n2's wire on Metal3 to the keeper's select device, and the PO tap's PD gate beside its first inverter |
 | pump | 128.68 x 49.51 um | 6371 um2 | NMOS mirror (3.5/4 um units) and PMOS mirror (6/3 um units) each in one common-centroid row with dummies, the replica and the pumping devices interleaved, the sense pair ABBA in its own well, switches at the centre, SD's track between SENSE and CP_OUT |
 | follower | 83.85 x 53.40 um | 4478 um2 | Input pair ABBA in its own well tied to TAIL with dummies, NMOS mirror ABBA with dummies, tail above the pair, the 4 pF MIM beside the output |
 
@@ -150,13 +158,32 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | VSS | ground | |
 | CK | input | Carrier, 860 to 1000 MHz, rail to rail, at most 30 fF of load |
 | REF | input | 1 MHz reference |
-| IBIAS | input | 10 uA from the bench, sunk through about 20 kOhm of rppd into an NMOS diode. The pin sits 0.46 to 0.61 V above VSS over the corners, about 0.2 V above the diode |
+| IBIAS | input | 10 uA from the bench, sunk through about 20 kOhm of rppd into an NMOS diode. The pin sits 0.46 to 0.61 V above VSS over the corners, about 0.2 V above the diode. In power-down a switch shunts it to VSS (about 7 to 10 mV with 10 uA flowing), so a bias source that keeps running costs only its own current |
 | RESETN | input | Active low. Holds the counters, forces divide-by-4 and holds the PFD in reset |
 | CH6 to CH0 | input | Channel word, N = 860 + CH. Words above 100 give N = 960 |
 | TM_UP, TM_DN | input | Static. While TM_MEAS is high, force the UP or DN current on. They do nothing while TM_MEAS is low |
 | TM_MEAS | input | Static. Steers the pumping legs to TEST instead of CP_OUT, points the pump's replica at TEST and holds the PFD in reset |
+| PD | input | Power-down, active high, asynchronous. Overrides every other input (see Modes) |
+| HOLD | input | Active high, asynchronous. Holds the PFD in reset while the bias and the prescaler keep running, and resumes the compare aligned to REF when it falls (see Modes) |
+| LOCK | output | Kit cell on VDDD. High after 32 consecutive compares within the lock window, low while the PFD is held |
 | CP_OUT | analog | Pump output, 0.3 to 0.4 V |
 | TEST | analog | Test pin. In normal operation tie it to VSS or leave it open |
+
+## Modes
+
+PD powers the macro down, and HOLD pauses the compare while the bias and the prescaler keep running. Both act at once and asynchronously, and PD overrides every other input.
+
+| PD | TM_MEAS | HOLD | RESETN | Mode |
+|---|---|---|---|---|
+| 1 | x | x | x | power-down: REF and FB stopped at the input gates, the counters' rail cut and drained, their outputs forced (DIV5 high, FB, ARM and LOCK low), IBIAS shunted, the pump's bias off, all four steering switches open with SU at VSS, SD at VDDA and DUMP at VSS, the sense select open |
+| 0 | 1 | x | x | test |
+| 0 | 0 | 1 | x | hold: PFD in reset, both sources on DUMP, the counters waiting with DIV5 low |
+| 0 | 0 | 0 | 0 | reset |
+| 0 | 0 | 0 | 1 | run |
+
+When PD, HOLD and RESETN release, the counters start the first compare on the next rising REF edge, with their synchroniser's latency taken off its count, and raise ARM to let the PFD run two PO edges after that compare's FB edge. The PFD releases its reset through a delay of its own, so an FB edge that comes with ARM is ignored. To wake, you lower PD with HOLD high, start the carrier, wait the wake time and lower HOLD. The datasheet's Modes section gives the procedure, the LOCK window and the mode figures.
+
+In power-down DIV5 is forced high, not low. With DIV5 low and CK stopped high the prescaler's modulus stage becomes a static inverter whose input floats near mid-rail, and it drew 148 nA at typical and 3.1 uA at fast, 85 C (doc/notes.md, Modes). The test switches take PD too, which the macro's plan did not list, so that the pump can hold SU and SD on opposite rails.
 
 ## Test mode
 
@@ -210,8 +237,8 @@ I_LEAK is taken with TEST at 0.35 V. With TEST at VSS the off switch from TEST t
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf cells: prescaler, pfd, test_switch, pump, follower |
-| spice/ | The macro (auric_pump.spice), its compare and charge path, and the loop filter |
+| xschem/ | Leaf cells: prescaler, pfd, test_switch, pump, follower, and the counters' supply header (counter_header) |
+| spice/ | The macro (auric_pump.spice) with its mode gates, its compare and charge path, the counters' cosimulation, and the loop filter |
 | rtl/ | The pulse-swallow counters and their cosimulation wrapper |
 | flow/ | The counters' design files for the kit's OpenROAD flow, their constraints and the flow script |
 | bench/ | ngspice testbenches, one for each figure, and their Python post scripts. bench/counter/ holds the counters' Icarus testbenches and their runner |

@@ -31,11 +31,14 @@ The PFD is tri-state. REF and FB reach it through identical kit buffers and inpu
 | VSS | ground | |
 | CK | input | Carrier from the VCO buffer, rail to rail |
 | REF | input | 1 MHz reference |
-| IBIAS | input | Bias current of 10 uA, fed into the pin and sunk through about 20 kOhm of rppd by an NMOS diode (see Bias) |
+| IBIAS | input | Bias current of 10 uA, fed into the pin and sunk through about 20 kOhm of rppd by an NMOS diode (see Bias). Shunted to VSS in power-down |
 | RESETN | input | Active low. Clears the counters, forces divide-by-4 and holds the PFD in reset |
 | CH6 to CH0 | input | Channel word, N = 860 + CH. Words above 100 give N = 960 |
 | TM_UP, TM_DN | input | Static. Force the UP or DN current on while TM_MEAS is high, and do nothing while it is low |
 | TM_MEAS | input | Static. Test mode: steers the pump to TEST and holds the PFD in reset |
+| PD | input | Power-down, active high, asynchronous. Overrides every other input (see Modes) |
+| HOLD | input | Active high, asynchronous. Pauses the compare while the bias and the prescaler keep running, and resumes it aligned to REF (see Modes) |
+| LOCK | output | Kit cell on VDDD. High after 32 consecutive compares within the lock window, low while the compare is paused or reset |
 | CP_OUT | analog | Pump output into the loop filter |
 | TEST | analog | Test pin. In normal operation tie it to VSS or leave it open |
 
@@ -85,7 +88,43 @@ The extracted prescaler divides correctly over a band much wider than the specif
 
 The channel word sets N = 860 + CH. CH is asynchronous to the carrier. The counters pass it through a two-stage synchroniser and take a word at the reload only once it has held for two PO edges, so a new word takes effect at the first reload that comes at least three PO edges (12 carrier cycles) after it changes, and a compare never mixes S and M from two words. You can change CH at any time.
 
-While RESETN is low the counters are cleared, DIV5 is low and the PFD is held in reset. RESETN is released in step with PO, and DIV5 stays low for three more PO edges so that the ring flushes any wrong state in divide-by-4. Release RESETN only when the carrier runs, because the ring advances only with CK.
+While RESETN is low the counters are cleared, DIV5 is low and the PFD is held in reset. RESETN is released in step with PO, and DIV5 stays low for three more PO edges so that the ring flushes any wrong state in divide-by-4. The counters then wait for the next rising REF edge and start the first compare aligned to it, as after a hold (see Modes). Release RESETN only when the carrier runs, because the ring advances only with CK.
+
+## Modes
+
+A radio that duty-cycles its synthesizer keeps the loop filter's charge while the synthesizer sleeps, and resumes the compare without a phase step. PD and HOLD give both.
+
+| PD | TM_MEAS | HOLD | RESETN | Mode | What the macro does |
+|---|---|---|---|---|---|
+| 1 | x | x | x | power-down | The PFD is held in reset and REF and FB are stopped at the macro's input gates. The counters' supply is cut by a header, and DIV5 (high), FB, ARM and LOCK (low) are forced on the unswitched side. IBIAS is shunted to VSS, VBN held at VSS and VBP at VDDA, so the pump, its replicas and the follower draw no current. The four steering switches are open, SU is held at VSS and SD at VDDA, DUMP is held at VSS and the sense select is opened, so CP_OUT sees only reverse-biased off devices |
+| 0 | 1 | x | x | test | The PFD is held in reset, the pumping legs and the replica are on TEST, and TM_UP and TM_DN force the currents (see Test mode) |
+| 0 | 0 | 1 | x | hold | The PFD is held in reset, so both sources stay on DUMP and CP_OUT holds the filter. The bias, the follower and the prescaler keep running, and the counters wait with DIV5 low |
+| 0 | 0 | 0 | 0 | reset | The counters are cleared with DIV5 low and the PFD is held in reset |
+| 0 | 0 | 0 | 1 | run | The loop runs |
+
+HOLD and PD take effect at once, without the carrier. When both are low again (and RESETN is high), the counters take the next rising REF edge through a two-stage synchroniser on PO, start a compare on it with the synchroniser's latency taken off the first count, and release the PFD (ARM) two PO edges after that compare's FB edge. The first compare after a hold therefore sees a phase error of at most one PO period (4.0 to 4.65 ns) plus the VCO's drift, instead of anything up to a reference period. The PFD ignores an FB edge that comes with its release, because the release passes a delay of 0.54 to 1.6 ns inside the PFD while the reset acts at once.
+
+To sleep and wake:
+
+1. Raise HOLD, then PD. You may stop the carrier, high or low, once PD is high.
+2. To wake, lower PD with HOLD still high, and start the carrier.
+3. Wait the wake time, then lower HOLD. The loop relocks from the first compare on REF.
+
+The counters lose their state while their supply is cut. PD holds their reset until their rail is back and releases it in step with PO, as RESETN does, so the channel word must be applied again only if it changed. LOCK is low in power-down and in hold.
+
+LOCK samples the OR of UP and DN with PO through a two-stage synchroniser. A compare in which it is seen high at two successive PO edges clears LOCK and restarts a count of 32 compares, after which LOCK rises. Because the OR pulse starts at a fixed point against PO and the PO periods after a reload differ, the window is lopsided: LOCK stays high for phase errors within +-4 ns and clears beyond +-12 ns. In the counters' testbench it clears from 5 ns with REF leading and from 10 to 11 ns with REF lagging, at carriers of 860 and 1000 MHz.
+
+The mode figures below come from the CI run of commit @@COMMIT (extracted prescaler, pump and follower, schematic PFD and test switches, the counters as their kit-cell netlist in pd_current and as RTL elsewhere). Each is the worst over the five corners unless it says otherwise.
+
+| Figure | Row and limit | Result |
+|---|---|---|
+| Current from VDDA and VDDD in power-down, CK stopped high or low, REF running, 15 to 20 us after a power-up into power-down | pd_current_typical, at most 100 nA at typical | @@PDTYP |
+| | pd_current, at most 1 uA at every corner | @@PDALL |
+| V(IBIAS) in power-down with 10 uA flowing | printed by pd_current | @@IBIAS |
+| Current into CP_OUT at 0.3 and 0.4 V, 6 to 10 us in, power-down with DUMP started at VSS or VDDA, and hold | cp_leakage, at most 0.43 nA (2 mV/ms on 215 pF) | @@LEAK |
+| Wake: from PD falling to the first +-5 ns compare within 2% of the steady one, compares every 1 us | wake_time, at most 10 us | @@WAKE |
+| First compare after ARM rises with an FB edge at -100, 0 or +100 ps, +-500 ps | arm_race, at most 15% | @@ARM |
+| Relock within 10 kHz after 1 ms asleep on the measured leakage, model | relock, at most 50 us | @@RELOCK |
 
 ## Test mode
 
@@ -154,7 +193,7 @@ Output current noise density of the pump with the UP source or the DN sink steer
 
 | Cell | Size | Area |
 |---|---|---|
-| prescaler | 28.76 x 7.64 um | 220 um2 |
+| prescaler | 29.93 x 7.64 um | 229 um2 |
 | pump | 128.68 x 49.51 um | 6371 um2 |
 | follower | 83.85 x 53.40 um | 4478 um2 |
 

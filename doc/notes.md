@@ -141,3 +141,18 @@ The routed netlist is copied to build/flow/swallow_counters.v. It needs the kit'
 ## Build
 
 - **`make path` failed in a fresh clone.** It stopped after 12 s with "layout of prescaler: there is no file build/gds/prescaler.gds", because path and path-long depended on the netlists and the counters only, while signoff/auric_pump.toml simulates the drawn cells from their layouts. CI never saw it, because `make test` draws the layouts before `signoff run`. Both targets now depend on every layout that the configuration names (CONFIG_LAYOUTS, read from its `layout` keys), and `make path` in a fresh clone with an empty HOME draws the three cells and runs (7.6 minutes, 140.7 uW, 2.07%). tests/test_readme_targets.py dry-runs every `make` command of the README and fails when a configuration that the target hands to signoff names a layout that the target does not draw. On the old Makefile it reports path and path-long.
+
+## Modes
+
+- **DIV5 low in power-down made the prescaler conduct with CK stopped high.** With DIV5 low the modulus switch bypasses stage 2's header, so that stage becomes a static inverter while CK is high. Its input, the decision node n1, then floats between an off header and an off NMOS and settles at 0.35 V (typical) to 0.39 V (fast, 85 C), and stage 2 draws 148 nA at typical and 3.1 uA at fast, 1.32 V, 85 C, more than the whole power-down budget (prescaler and PO buffer alone, operating point and 20 us of transient with CK held). DIV5 is therefore forced high in power-down by an OR with PD, not low. Every stage is then clocked on both sides, and the ring with its PO buffer draws 0.6 nA at typical and 31 nA at fast, 85 C with CK stopped high, and 0.4 and 18 nA with CK stopped low. The other nodes that settle near mid-rail (n3 at 0.37 V at fast, 85 C with CK high) drive only clocked stages and the keeper's NMOS.
+- **With CK stopped high, n4 floated towards mid-rail and the PO tap's inverter conducted.** That first figure came from the operating point, which put n4 near VSS. After a power-up into power-down (pd_current, every node started at 0 V) n4 instead drifted from 0.36 V at 10 us to 0.38 V at 20 us at typical, and from 0.05 to 0.56 V at fast, 85 C, and the first inverter of the PO tap, whose input n4 is, drew current from rail to rail: 114.7 nA at typical and 3.77 uA at fast, 85 C from 15 to 20 us, and 270 nA at typical by 30 to 40 us, still rising. The ring nodes that float with CK stopped have more than one equilibrium, and the operating point had found one of them. That inverter is now a NOR of n4 and PD (MBPPD, 0.6/0.13 um, in series with the unchanged n4 PMOS, and MBNPD across the n4 NMOS), so in power-down po_b is held low and PO high whatever n4 does. pd_current reads 15.7 nA at typical and 553 nA at fast, 85 C with CK stopped high. The n4 device keeps its size, so n4's load is unchanged: the ripple margin at 1000 MHz moved from 139.05 to 138.99 ps (slow, -40 C), and PO comes about 16 ps later (DIV5 margin 3.079 to 3.064 ns in path_860 at typical). The counters hold DIV5 low through their reset after PD falls, so the ring flushes in divide-by-4 before the first compare as after RESETN.
+- **DUMP drifted for tens of microseconds in power-down.** With the follower off, DUMP started at VDDA fell to 0.32 V in 10 us and 12 mV in 50 us at fast, 85 C, and to 0.61 V in 100 us at typical. While it fell, the follower's input pair coupled up to 0.58 nA into CP_OUT (fast, 85 C), more than the 0.43 nA that power-down may leak. A 0.3/0.13 um NMOS (MNPDDUMP) now holds DUMP at VSS in power-down. The follower's TAIL and MIR nodes still discharge afterwards, through its input pair and its mirror diode, and couple a current into CP_OUT that falls as about 1/t: 0.62 nA at 1 to 2 us, 0.14 nA at 5 to 10 us and 0.03 nA at 20 to 30 us at typical with CP_OUT at 0.4 V. Its whole charge is a few fC, about 0.01 mV on the loop filter. cp_leakage reads the current from 6 to 10 us, which keeps part of that tail (0.13 nA at typical, DUMP started at VDDA), and prints the difference of the window's halves (drift_na). PD-gated clamps on TAIL and MIR removed the tail in a probe (0.01 nA at typical from 5 us) but were not added, because the row is met with the tail included.
+- **The sense select's guard.** The TEST-side select of the replica's sense node is split into two devices (MNSELTEST, MNSELPAD) whose middle node a third (MNGUARD) ties to DUMP while TM_MEAS is low, so that the device next to SENSE sees only the follower's offset. In hold at fast, 1.32 V, 85 C with TEST at VSS, the current into CP_OUT went from -0.272 and -0.355 nA (0.3 and 0.4 V) to +0.090 and +0.061 nA, and test_pins_idle from 0.314 nA to 0.075 nA. In power-down the follower is off, so the CP_OUT select (MNSELOUT) opens there as well (its gate is NOR(TM_MEAS, PD)), and MPPDGUARD lifts the middle node to VDDA so that MNSELOUT's gate sits below both of its terminals.
+- **SU and SD are pulled to opposite rails in power-down.** An off steering switch next to CP_OUT still leaks when its far side sits on the wrong side of CP_OUT (an sg13_lv PMOS at L = 0.13 um leaks about 7 nA per um at Vgs = 0 at fast, 85 C). The test switches open all four steering switches in power-down (PD on the matched gate inputs of GUD and GDD), and the pump pulls SU to VSS (MNPDSU) and SD to VDDA (MPPDSD), so that MPUO and MNDO are reverse-biased. The cost is MNDN's off current with SD high, 176 of the pump's 185 nA at fast, 85 C. SD at VSS instead would take 2 to 4 nA from CP_OUT through MNDO.
+- **Long NMOS leak more in this kit.** At fast, 85 C and Vgs = 0 an sg13_lv_nmos leaks 1.0 to 1.9 nA per um at L = 0.13 um and 8 to 13 nA per um at L = 0.5 um, while a PMOS leaks least at long L (0.18 nA per um at 1 um). The power-down devices that are off in normal operation are therefore short NMOS and long PMOS, and a first cut with 0.5 um NMOS cost 0.2% of both pump currents at fast, 85 C.
+- **MNREFSW's gate on VDDA kept a leak path open in power-down.** With VBP at VDDA, VBP_DIODE to Y to MNREF drew 50 nA at fast, 85 C. Its gate now takes PDB, which is VDDA outside power-down, and the path draws 2.7 nA.
+- **The leakage testbench's operating point failed at slow, 1.05 V, -40 C with three instances in one deck.** gmin and source stepping and the transient op all failed, with a vmax warning in the hold instance's bias resistor, while each instance alone converged. cp_leakage therefore runs each mode (power-down with DUMP from VSS, from VDDA, and hold) as its own run.
+- **The wake testbench's operating point in power-down failed at slow, 1.05 V, -40 C** ("trouble with node ibias"). The deck now ramps the supplies and the bias from 0 V in 200 ns with PD high and releases PD at 1 us. After PD falls, VBN and VBP are within 1 mV of their final levels in 200 and 230 ns and DUMP reaches CP_OUT's level within 300 ns at that corner, so the first compare, 1 us after PD falls, is already within 0.03% of the steady one at every corner.
+- **An FB edge at ARM's rise would set DN for a whole reference period.** The PFD's reset is released through a delay (a 0.15/1.4 um PMOS charging a node, 540 ps at fast, -40 C to 1.6 ns at slow, 85 C), while it is asserted at once. In a probe of the PFD with its input gates and buffers, FB edges up to 550 ps (fast, -40 C) and 700 ps (fast, 85 C) after ARM's rise were ignored, and arm_race reads the first compare after a release with FB at -100, 0 and +100 ps from ARM within 1.5% to 5.8% at every corner, as net_charge does. The counters raise ARM two PO edges after the restart's FB edge, so the delay is a second guard.
+- **HOLD clears DIV5 at once.** The counters' count group is reset by HOLD asynchronously, so DIV5 can fall inside a decision half period, as it can with RESETN. The prescaler then makes at most one wrong period before the counters' wait in divide-by-4 flushes the ring, and the compare of that moment is discarded anyway because ARM is low. counter_bench leaves the decision-window check out for 2 ns after RESETN, PD or HOLD rise.
+- **The REF synchroniser released while REF is high.** The counters synchronise REF inverted, so a synchroniser that is cleared reads as REF high and a release while REF is high gives no edge. counter_bench releases HOLD, PD and RESETN at random moments, 41 of them with REF high, and every start waits for the next rising edge.
