@@ -3,11 +3,13 @@ test_mode: forced UP and DN currents at TEST against the pumping currents
 .include ../spice/charge_path.spice
 .include ../spice/loop_filter.spice
 
-* supplies and bias
-vdda VDDA 0 {vdd}
-vddd VDDD 0 {vdd}
-ibias_forced VDDA IBIAS_FORCED 10u
-ibias_pumping VDDA IBIAS_PUMPING 10u
+* supplies, bias and the high pins ramp up together from 0 V in 200 ns
+* With the power-down devices on IBIAS the operating point with the supplies up failed gmin and
+* source stepping and the transient op at slow, 1.05 V, -40 C ("trouble with node ibias_forced").
+vdda VDDA 0 pwl(0 0 200n {vdd})
+vddd VDDD 0 pwl(0 0 200n {vdd})
+ibias_forced VDDA IBIAS_FORCED pwl(0 0 200n 10u)
+ibias_pumping VDDA IBIAS_PUMPING pwl(0 0 200n 10u)
 
 * REF at 1 MHz, 200 ps edges through 1 kOhm, first edge at 1 us
 vref ref_source 0 pulse(0 {vdd} 1u 200p 200p 499.8n 1u)
@@ -19,11 +21,11 @@ rfb_forced fb_source FB_FORCED 1k
 
 * static pins
 .param up_on=0 dn_on=0
-vtm_up tm_up_source 0 {vdd*up_on}
+vtm_up tm_up_source 0 pwl(0 0 200n {vdd*up_on})
 rtm_up_forced tm_up_source TM_UP_FORCED 1k
-vtm_dn tm_dn_source 0 {vdd*dn_on}
+vtm_dn tm_dn_source 0 pwl(0 0 200n {vdd*dn_on})
 rtm_dn_forced tm_dn_source TM_DN_FORCED 1k
-vhigh high_source 0 {vdd}
+vhigh high_source 0 pwl(0 0 200n {vdd})
 vlow low_source 0 0
 
 * test mode as the tester runs it: RESETN high, TM_MEAS high
