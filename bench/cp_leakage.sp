@@ -11,16 +11,18 @@ cp_leakage: current into CP_OUT in power-down and in hold
 .param pd_level={mode < 1.5 ? vdd : 0}
 .param dump_start={mode < 0.5 ? 0 : (mode < 1.5 ? vdd : vout)}
 
-* supplies and bias; the bias source keeps running in power-down
-vdda VDDA 0 {vdd}
-vddd VDDD 0 {vdd}
-ibias VDDA IBIAS 10u
+* supplies, bias and PD ramp up together from 0 V in 200 ns, and the bias source keeps running
+* in power-down. From the supplies up, the operating point at slow, 1.05 V, -40 C failed
+* ("trouble with node ibias") once the pump was changed, so the run powers up instead.
+vdda VDDA 0 pwl(0 0 200n {vdd})
+vddd VDDD 0 pwl(0 0 200n {vdd})
+ibias VDDA IBIAS pwl(0 0 200n 10u)
 
-* PD from time zero in power-down; in hold RESETN is released at 200 ns with ARM low, as the
+* PD from time zero in power-down; in hold RESETN is released at 400 ns with ARM low, as the
 * counters leave it while HOLD is high
-vpd pd_source 0 {pd_level}
+vpd pd_source 0 pwl(0 0 200n {pd_level})
 rpd pd_source PD 1k
-vreset reset_source 0 pwl(0 {vdd-pd_level} 200n {vdd-pd_level} 200.2n {vdd})
+vreset reset_source 0 pwl(0 0 200n {vdd-pd_level} 400n {vdd-pd_level} 400.2n {vdd})
 rreset reset_source RESETN 1k
 vlow low_source 0 0
 rref low_source REF 1k
@@ -32,13 +34,14 @@ vtm_meas TM_MEAS 0 0
 
 xdut VDDA VDDD 0 REF FB ARM PD IBIAS RESETN TM_UP TM_DN TM_MEAS CP_OUT TEST REF_C UPDN charge_path
 .ic v(xdut.dump)={dump_start}
+* The run starts from these levels and 0 V elsewhere, with no operating point.
 
 * CP_OUT held, TEST tied to VSS
 vout CP_OUT 0 {vout}
 vtest TEST 0 0
 
 .save i(vout) v(xdut.dump) v(xdut.up) v(xdut.dn) v(IBIAS)
-.tran 10n 10u
+.tran 10n 10u uic
 
 * current into CP_OUT, positive into the loop filter, from 6 us on
 * DUMP falls at once in power-down. The follower's inner nodes, which couple into CP_OUT through
