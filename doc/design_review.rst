@@ -506,4 +506,4 @@ at its cause and recorded in doc/notes.md (Modes):
 The planted fault fault_pd_switches ties the test switches' PD input to VSS
 in the charge path, a port left unwired, so that the DUMP legs stay closed
 between the pump's pulls on SU and SD in power-down. cp_leakage catches it at
-fast, 85 C (0.75 nA against 0.43 nA).
+fast, 85 C (0.82 nA against 0.43 nA).

@@ -20,43 +20,49 @@ The prescaler is a ring of five dynamic inverters whose headers and footers the 
 
 ## Results
 
-Figures from the CI run of commit 186b970 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on each configuration in signoff/). The prescaler, pump and follower are simulated from their extracted layouts (capacitance only), and so are the kit's standard cells, from the kit's own layout. The PFD and the test switches are schematics. Each result is the worst over the corners (and samples) that its row runs at.
+Figures from the CI run of commit 03d2f55 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run` on each configuration in signoff/). The prescaler, pump and follower are simulated from their extracted layouts (capacitance only), and so are the kit's standard cells, from the kit's own layout. The PFD and the test switches are schematics. In that run test_current gave no figure at slow, 1.05 V, -40 C, where test_mode's operating point failed. Commit 88e8977 ramps test_mode's supplies from 0 V, and its row below comes from `signoff sim` of test_mode at the five corners on that commit. The planted pump fault was not caught in that run either, because the model bench's leakage deck found no operating point at slow, -40 C on the faulted pump. Commit 844c8c3 powers cp_leakage up from 0 V. Its row below comes from `signoff sim` at the five corners on that commit, and the model bench on the faulted copy was run again at slow, -40 C. Each result is the worst over the corners (and samples) that its row runs at.
 
 | Row | Figure (bench) | Limit | Worst result | Where | Source |
 |---|---|---|---|---|---|
 | divide_860 | errors (path_860) | 0 | 0 | every corner | extracted core |
 | divide_960 | errors (path_960) | 0 | 0 | every corner | extracted core |
-| function_corners | charge_error_pct (path_960) | 15% | 4.64% | slow, 1.05 V, -40 C | extracted core |
-| function_typical | charge_error_pct (path_915) | 15% | 2.07% | typical, 1.2 V, 27 C | extracted core |
-| analog_power | analog_uw (path_915) | 300 uW | 140.7 uW | typical, 1.2 V, 27 C | extracted core |
+| function_corners | charge_error_pct (path_960) | 15% | 4.82% | slow, 1.05 V, -40 C | extracted core |
+| function_typical | charge_error_pct (path_915) | 15% | 2.00% | typical, 1.2 V, 27 C | extracted core |
+| analog_power | analog_uw (path_915) | 300 uW | 141.05 uW | typical, 1.2 V, 27 C | extracted core |
 | prescaler_mismatch | errors (prescaler_1g) | 0 | 0 | both slow corners, 30 samples each | extracted prescaler |
 | prescaler_startup | errors (prescaler_start) | 0 | 0 | every corner | extracted prescaler |
 | pump_mismatch | mismatch_pct (pump_dc) | 4% | -0.67% to 0.57% | slow -40 C and fast 85 C | extracted pump and follower |
-| pump_mismatch_3sigma | mismatch_pct (pump_dc) | 6% | 2.45% | typical, mean plus 3 sigma of 30 samples | extracted pump and follower |
+| pump_mismatch_3sigma | mismatch_pct (pump_dc) | 6% | 2.19% | typical, mean plus 3 sigma of 30 samples | extracted pump and follower |
 | net_charge | error_pct (pump_charge) | 15% | 6.07% | fast, 1.32 V, 85 C | extracted core |
-| test_current | error_pct (test_mode) | 2% | 0.011% | fast, 1.32 V, 85 C | extracted core |
+| test_current | error_pct (test_mode) | 2% | 0.010% | fast, 1.32 V, 85 C | extracted core |
 | follower_stability | phase_margin_deg (follower_loop) | 60 deg minimum | 88.7 deg | fast, 1.32 V, -40 C, 0.4 V | extracted pump and follower |
-| prescaler_ripple (project) | ripple_margin_ps (prescaler_1g) | 0 ps minimum | 134.4 ps | slow, -40 C, 30 samples | extracted prescaler |
+| prescaler_ripple (project) | ripple_margin_ps (prescaler_1g) | 0 ps minimum | 134.0 ps | slow, -40 C, 30 samples | extracted prescaler |
 | prescaler_860 (project) | errors (prescaler_1g at 860 MHz) | 0 | 0 | every corner | extracted prescaler |
 | prescaler_860_mismatch (project) | errors (prescaler_1g at 860 MHz) | 0 | 0 | fast, 1.32 V, 85 C, 30 samples | extracted prescaler |
 | pump_startup (project) | up_ua (pump_start) | 18 to 22 uA | 18.68 to 20.27 uA | slow -40 C and fast 85 C | extracted pump and follower |
 | charge_settled (project) | settled_pct (charge_settled) | 98% minimum | 99.26% | fast, 1.32 V, 85 C | extracted core |
-| net_charge_mismatch (project) | error_pct (charge_mismatch) | 15% | 12.1% | typical, mean plus 3 sigma of 30 samples | extracted core |
+| net_charge_mismatch (project) | error_pct (charge_mismatch) | 15% | 10.8% | typical, mean plus 3 sigma of 30 samples | extracted core |
 | bias_loop_stability (project) | phase_margin_deg (bias_loop) | 60 deg minimum | 84.0 deg | slow, 1.05 V, 85 C, 0.3 V | extracted pump and follower |
 | pfd_reset_delay (project) | reset_delay_ps (pfd_timing) | 250 to 1000 ps | 324 to 863 ps | fast -40 C and slow 85 C | schematic |
 | pfd_skew (project) | skew_ps (pfd_timing) | 10 ps | -0.26 ps | slow, 1.05 V, 85 C | schematic |
 | pfd_short_fb (project) | short_fb_left_frac (pfd_timing) | 0.1 | 3.8e-6 | fast, 1.32 V, 85 C | schematic |
-| test_pins_idle (project) | idle_na (test_pins_idle) | 0.43 nA | 0.31 nA | fast, 1.32 V, 85 C | extracted core |
+| test_pins_idle (project) | idle_na (test_pins_idle) | 0.43 nA | 0.075 nA | fast, 1.32 V, 85 C | extracted core |
+| pd_current_typical (project) | supply_na (pd_current) | 100 nA | 15.8 nA | typical, CK stopped low | extracted core, counters as kit cells |
+| pd_current (project) | supply_na (pd_current) | 1 uA | 553 nA | fast, 1.32 V, 85 C, CK stopped high | extracted core, counters as kit cells |
+| cp_leakage (project) | leak_na (cp_leakage) | 0.43 nA | 0.195 nA | fast, 1.32 V, -40 C, 0.4 V, power-down (commit 844c8c3, see below) | extracted core |
+| wake_time (project) | wake_us (wake) | 10 us | 1 us (the first compare) | every corner | extracted core |
+| arm_race (project) | error_pct (arm_race) | 15% | 5.80% | fast, 1.32 V, 85 C | extracted core |
+| relock (project) | relock_us (model) | 50 us | 37.2 us | slow, 1.05 V, -40 C | model, leakage from the extracted core |
 | prescaler_division (prescaler alone) | errors (prescaler_1g) | 0 | 0 | every corner | extracted prescaler |
 | pump_alone_mismatch (pump alone) | mismatch_pct (pump_alone) | 4% | 0.67% | slow, 1.05 V, -40 C | extracted pump |
 | follower_alone_stability (follower alone) | phase_margin_deg (follower_alone) | 60 deg minimum | 88.9 deg | slow, 1.05 V, -40 C, 0.4 V | extracted follower |
-| model_agreement | charge_error_pct (model) | 5% | 1.32% | fast, 1.32 V, 85 C | model against the extracted core |
-| model_ideal_charge (project) | ideal_error_pct (model) | 15% | 5.83% | fast, 1.32 V, 85 C | model, parameters from the extracted core |
+| model_agreement | charge_error_pct (model) | 5% | 1.35% | fast, 1.32 V, 85 C | model against the extracted core |
+| model_ideal_charge (project) | ideal_error_pct (model) | 15% | 6.12% | fast, 1.32 V, 85 C | model, parameters from the extracted core |
 | hop_settling (stretch) | settle_us (model) | 500 us | 36.7 us | typical and fast | model, parameters from the extracted core |
 | logic_bench | failures (counter_bench) | 0 | 0 | once | RTL around the model |
 | logic_reset | unknown_outputs (counter_reset) | 0 | 0 | once | RTL |
-| logic_setup_slack | setup_slack_ns (counter_flow) | 0 ns minimum | 0.636 ns | kit's slow Liberty, 5% derate | routed netlist |
-| logic_hold_slack | hold_slack_ns (counter_flow) | 0 ns minimum | 0.114 ns | kit's fast Liberty, 5% derate | routed netlist |
+| logic_setup_slack | setup_slack_ns (counter_flow) | 0 ns minimum | 0.538 ns | kit's slow Liberty, 5% derate | routed netlist |
+| logic_hold_slack | hold_slack_ns (counter_flow) | 0 ns minimum | 0.112 ns | kit's fast Liberty, 5% derate | routed netlist |
 | logic_route | route_violations (counter_flow) | 0 | 0 | once | routed layout |
 | logic_gates (project) | gate_failures (counter_flow) | 0 | 0 | once | routed netlist in counter_bench |
 
@@ -217,21 +223,25 @@ The project row model_ideal_charge holds the model's own +-500 ps charge to the 
 
 The loop starts with every filter capacitor at 0.35 V (915.5 MHz) and must lock to channel 915 before the hop, which sets N to 916 at 400 us. settle_us is the time from the hop until the VCO frequency, sampled every 100 ns, stays within 10 kHz of 916 MHz up to 1000 us. lock_us is the same for 915 MHz from time zero, and the bench fails if the loop is not locked at the hop.
 
+bench/model/relock_tb.sv puts the locked loop to sleep for 1 ms: the compare is held in reset, the divider stops and the filter takes the power-down leakage that the bench measures at the same corner. On waking, the divider either restarts on the next REF edge with the first FB edge one PO period late, as the counters do (relock_us), or resumes from one of five phases of its count (relock_unaligned_us, the worst). Each is the time until the VCO stays within 10 kHz of its channel.
+
 REF-leading compares still lose a little charge that the model does not carry (0.7 to 1.1 fC at +5 ns and 1.3 to 2.4 fC at +20 ns). While UP pumps, the follower feeds the idle DN sink alone and DUMP sags, SD follows it through the DN dump switch, and when DN switches to CP_OUT the charge that raises SD again comes from CP_OUT. The follower's 4 pF compensation capacitor halves the sag against the first 2 pF, and doc/notes.md (Model) gives the trace.
 
-These figures come from the model bench in the CI run of commit 186b970. The pump, the follower and the kit's cells are extracted, and the PFD and the test switches are schematics.
+These figures come from the model bench in the CI run of commit 03d2f55. The pump, the follower and the kit's cells are extracted, and the PFD and the test switches are schematics.
 
-The loop locks to channel 915 in 151 to 160 us at every corner. G_UP and G_DN are given as the change of the current per 100 mV of output.
+The loop locks to channel 915 in 151 to 160 us at every corner. G_UP and G_DN are given as the change of the current per 100 mV of output. I_SLEEP is the power-down leakage into CP_OUT at 0.35 V (cp_leakage's deck, the larger of its two power-down cases), on which the loop sleeps 1 ms before it relocks.
 
-| Corner | I_UP | I_DN | G_UP | G_DN | T_RESET | T_SKEW | Q_FIXED_UP | Q_FIXED_DN | I_LEAK | charge_error_pct (worst compare) | ideal_error_pct | settle_us |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical, 1.2 V, 27 C | 20.054 uA | 20.061 uA | 2.97% | 3.29% | 503.9 ps | -0.18 ps | -0.076 fC | -0.143 fC | 15.1 pA | 1.04% (+2 ns, 0.4 V) | 1.78% | 36.7 |
-| slow, 1.05 V, -40 C | 19.259 uA | 19.382 uA | 2.47% | 2.66% | 863.1 ps | -0.17 ps | 0.242 fC | 0.143 fC | 4.7 pA | 1.20% (-1 ns, 0.3 V) | 3.42% | 35.8 |
-| slow, 1.05 V, 85 C | 19.753 uA | 19.819 uA | 2.02% | 2.50% | 867.8 ps | -0.21 ps | 0.105 fC | 0.028 fC | 19.6 pA | 1.04% (-1 ns, 0.3 V) | 0.79% | 35.8 |
-| fast, 1.32 V, -40 C | 20.271 uA | 20.228 uA | 3.65% | 3.85% | 325.6 ps | -0.11 ps | -0.099 fC | -0.227 fC | 34.9 pA | 1.18% (+2 ns, 0.4 V) | 3.27% | 36.7 |
-| fast, 1.32 V, 85 C | 20.541 uA | 20.465 uA | 2.72% | 3.03% | 359.4 ps | -0.11 ps | -0.150 fC | -0.381 fC | 75.0 pA | 1.32% (+2 ns, 0.4 V) | 5.83% | 36.7 |
+| Corner | I_UP | I_DN | G_UP | G_DN | T_RESET | T_SKEW | Q_FIXED_UP | Q_FIXED_DN | I_LEAK | charge_error_pct (worst compare) | ideal_error_pct | settle_us | I_SLEEP | relock_us, aligned and not |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical, 1.2 V, 27 C | 20.054 uA | 20.061 uA | 2.97% | 3.29% | 504.0 ps | -0.14 ps | 0.043 fC | -0.117 fC | 15.1 pA | 1.09% (+2 ns, 0.4 V) | 1.52% | 36.7 | -103 pA | 36.2, 280.4 |
+| slow, 1.05 V, -40 C | 19.259 uA | 19.382 uA | 2.47% | 2.66% | 862.7 ps | -0.13 ps | 0.341 fC | 0.243 fC | 4.7 pA | 0.91% (+2 ns, 0.3 V) | 4.42% | 35.8 | -0.9 pA | 37.2, 299.2 |
+| slow, 1.05 V, 85 C | 19.753 uA | 19.819 uA | 2.02% | 2.50% | 867.0 ps | -0.16 ps | 0.226 fC | 0.121 fC | 19.6 pA | 0.77% (+5 ns, 0.3 V) | 1.53% | 35.8 | -36.0 pA | 36.3, 280.1 |
+| fast, 1.32 V, -40 C | 20.271 uA | 20.228 uA | 3.65% | 3.85% | 325.6 ps | -0.07 ps | -0.010 fC | -0.240 fC | 34.9 pA | 1.33% (+2 ns, 0.4 V) | 3.39% | 36.7 | -13.3 pA | 36.3, 281.2 |
+| fast, 1.32 V, 85 C | 20.539 uA | 20.463 uA | 2.72% | 3.03% | 358.9 ps | -0.04 ps | -0.080 fC | -0.414 fC | 75.0 pA | 1.35% (+2 ns, 0.4 V) | 6.12% | 36.7 | -19.6 pA | 36.3, 284.4 |
 
-I_LEAK is taken with TEST at 0.35 V. With TEST at VSS the off switch from TEST to the pump's sense node draws about 0.3 nA from CP_OUT at fast, 85 C (doc/notes.md, Testbenches), which moves a compare's charge by less than 0.03 fC in its window.
+Without the aligned resume the relock time is the worst of five starting phases of the divider (0.1 to 0.9 of its count), and the slow, -40 C figure sits at the end of the 300 us window. At typical I_SLEEP is the decaying current of the follower's inner nodes after DUMP is clamped (doc/notes.md, Modes), so the drift that the model takes for the whole millisecond (0.48 mV) is larger than the settled leakage gives.
+
+I_LEAK is taken with TEST at 0.35 V. With TEST at VSS the sense select's guard keeps the TEST side's leakage off CP_OUT (test_pins_idle reads 0.075 nA at fast, 85 C).
 
 ## Where things are
 

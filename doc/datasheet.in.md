@@ -114,17 +114,17 @@ The counters lose their state while their supply is cut. PD holds their reset un
 
 LOCK samples the OR of UP and DN with PO through a two-stage synchroniser. A compare in which it is seen high at two successive PO edges clears LOCK and restarts a count of 32 compares, after which LOCK rises. Because the OR pulse starts at a fixed point against PO and the PO periods after a reload differ, the window is lopsided: LOCK stays high for phase errors within +-4 ns and clears beyond +-12 ns. In the counters' testbench it clears from 5 ns with REF leading and from 10 to 11 ns with REF lagging, at carriers of 860 and 1000 MHz.
 
-The mode figures below come from the CI run of commit @@COMMIT (extracted prescaler, pump and follower, schematic PFD and test switches, the counters as their kit-cell netlist in pd_current and as RTL elsewhere). Each is the worst over the five corners unless it says otherwise.
+The mode figures below come from the CI run of commit 03d2f55 on a clean clone (extracted prescaler, pump and follower, schematic PFD and test switches, the counters as their kit-cell netlist in pd_current and as RTL elsewhere). Each is the worst over the five corners unless it says otherwise.
 
 | Figure | Row and limit | Result |
 |---|---|---|
-| Current from VDDA and VDDD in power-down, CK stopped high or low, REF running, 15 to 20 us after a power-up into power-down | pd_current_typical, at most 100 nA at typical | @@PDTYP |
-| | pd_current, at most 1 uA at every corner | @@PDALL |
-| V(IBIAS) in power-down with 10 uA flowing | printed by pd_current | @@IBIAS |
-| Current into CP_OUT at 0.3 and 0.4 V, 6 to 10 us in, power-down with DUMP started at VSS or VDDA, and hold | cp_leakage, at most 0.43 nA (2 mV/ms on 215 pF) | @@LEAK |
-| Wake: from PD falling to the first +-5 ns compare within 2% of the steady one, compares every 1 us | wake_time, at most 10 us | @@WAKE |
-| First compare after ARM rises with an FB edge at -100, 0 or +100 ps, +-500 ps | arm_race, at most 15% | @@ARM |
-| Relock within 10 kHz after 1 ms asleep on the measured leakage, model | relock, at most 50 us | @@RELOCK |
+| Current from VDDA and VDDD in power-down, CK stopped high or low, REF running, 15 to 20 us after a power-up into power-down | pd_current_typical, at most 100 nA at typical | 15.8 nA (CK stopped low; 15.7 nA stopped high) |
+| | pd_current, at most 1 uA at every corner | 553 nA at fast, 1.32 V, 85 C with CK stopped high (33 nA at slow, 85 C, 19 nA at fast, -40 C, 0.55 nA at slow, -40 C) |
+| V(IBIAS) in power-down with 10 uA flowing | printed by pd_current | 5.4 mV (fast, -40 C) to 10.2 mV (slow, 85 C) |
+| Current into CP_OUT at 0.3 and 0.4 V, 6 to 10 us after a power-up, power-down with DUMP started at VSS or VDDA, and hold | cp_leakage, at most 0.43 nA (2 mV/ms on 215 pF) | 0.195 nA in power-down (fast, -40 C, 0.4 V) and 0.170 nA (typical, 0.4 V), still decaying from the power-up; 0.090 nA in hold (fast, 85 C, 0.3 V). Commit 844c8c3, `signoff sim` at the five corners |
+| Wake: from PD falling to the first +-5 ns compare within 2% of the steady one, compares every 1 us | wake_time, at most 10 us | 1 us at every corner: the first compare is within 0.03% of the steady one. VBN and VBP settle within 1 mV in about 230 ns at slow, -40 C |
+| First compare after ARM rises with an FB edge at -100, 0 or +100 ps, +-500 ps | arm_race, at most 15% | 1.5% (typical) to 5.8% (fast, 85 C), the same as without the release |
+| Relock within 10 kHz after 1 ms asleep on the measured leakage, model | relock, at most 50 us | 36.2 to 37.2 us with the aligned resume; 280 to 299 us without it (the worst of five starting phases) |
 
 ## Test mode
 

@@ -151,7 +151,8 @@ The routed netlist is copied to build/flow/swallow_counters.v. It needs the kit'
 - **SU and SD are pulled to opposite rails in power-down.** An off steering switch next to CP_OUT still leaks when its far side sits on the wrong side of CP_OUT (an sg13_lv PMOS at L = 0.13 um leaks about 7 nA per um at Vgs = 0 at fast, 85 C). The test switches open all four steering switches in power-down (PD on the matched gate inputs of GUD and GDD), and the pump pulls SU to VSS (MNPDSU) and SD to VDDA (MPPDSD), so that MPUO and MNDO are reverse-biased. The cost is MNDN's off current with SD high, 176 of the pump's 185 nA at fast, 85 C. SD at VSS instead would take 2 to 4 nA from CP_OUT through MNDO.
 - **Long NMOS leak more in this kit.** At fast, 85 C and Vgs = 0 an sg13_lv_nmos leaks 1.0 to 1.9 nA per um at L = 0.13 um and 8 to 13 nA per um at L = 0.5 um, while a PMOS leaks least at long L (0.18 nA per um at 1 um). The power-down devices that are off in normal operation are therefore short NMOS and long PMOS, and a first cut with 0.5 um NMOS cost 0.2% of both pump currents at fast, 85 C.
 - **MNREFSW's gate on VDDA kept a leak path open in power-down.** With VBP at VDDA, VBP_DIODE to Y to MNREF drew 50 nA at fast, 85 C. Its gate now takes PDB, which is VDDA outside power-down, and the path draws 2.7 nA.
-- **The leakage testbench's operating point failed at slow, 1.05 V, -40 C with three instances in one deck.** gmin and source stepping and the transient op all failed, with a vmax warning in the hold instance's bias resistor, while each instance alone converged. cp_leakage therefore runs each mode (power-down with DUMP from VSS, from VDDA, and hold) as its own run.
+- **The leakage testbench's operating point failed at slow, 1.05 V, -40 C.** With three instances in one deck gmin and source stepping and the transient op all failed, with a vmax warning in the hold instance's bias resistor, while each instance alone converged. cp_leakage then ran each mode (power-down with DUMP from VSS, from VDDA, and hold) as its own run, but in the CI run of commit 03d2f55 the same deck failed again at that corner on the planted pump fault (inside the model bench, which takes its sleep current from it), so the fault was not caught. The deck now powers up from 0 V in 200 ns with no operating point (`uic`), and reads 6 to 10 us after. Its power-down figures then keep part of the power-up's decay (0.195 nA at fast, -40 C and 0.170 nA at typical, 0.4 V, against 0.016 and 0.129 nA from the operating point), and DUMP's start no longer matters, because the clamp holds it from the start. The planted PD fault still reads 0.82 nA at fast, 85 C.
+- **test_mode's operating point failed at slow, 1.05 V, -40 C** ("trouble with node ibias_forced") once the pump had its power-down devices on IBIAS, so test_current gave no figure in the CI run of commit 03d2f55. Its supplies, bias and high pins now ramp from 0 V in 200 ns, and test_current reads 0.0001% to 0.010% at the five corners.
 - **The wake testbench's operating point in power-down failed at slow, 1.05 V, -40 C** ("trouble with node ibias"). The deck now ramps the supplies and the bias from 0 V in 200 ns with PD high and releases PD at 1 us. After PD falls, VBN and VBP are within 1 mV of their final levels in 200 and 230 ns and DUMP reaches CP_OUT's level within 300 ns at that corner, so the first compare, 1 us after PD falls, is already within 0.03% of the steady one at every corner.
 - **An FB edge at ARM's rise would set DN for a whole reference period.** The PFD's reset is released through a delay (a 0.15/1.4 um PMOS charging a node, 540 ps at fast, -40 C to 1.6 ns at slow, 85 C), while it is asserted at once. In a probe of the PFD with its input gates and buffers, FB edges up to 550 ps (fast, -40 C) and 700 ps (fast, 85 C) after ARM's rise were ignored, and arm_race reads the first compare after a release with FB at -100, 0 and +100 ps from ARM within 1.5% to 5.8% at every corner, as net_charge does. The counters raise ARM two PO edges after the restart's FB edge, so the delay is a second guard.
 - **HOLD clears DIV5 at once.** The counters' count group is reset by HOLD asynchronously, so DIV5 can fall inside a decision half period, as it can with RESETN. The prescaler then makes at most one wrong period before the counters' wait in divide-by-4 flushes the ring, and the compare of that moment is discarded anyway because ARM is low. counter_bench leaves the decision-window check out for 2 ns after RESETN, PD or HOLD rise.
