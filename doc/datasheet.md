@@ -32,11 +32,14 @@ The PFD is tri-state. REF and FB reach it through identical kit buffers and inpu
 | VSS | ground | |
 | CK | input | Carrier from the VCO buffer, rail to rail |
 | REF | input | 1 MHz reference |
-| IBIAS | input | Bias current of 10 uA, fed into the pin and sunk through about 20 kOhm of rppd by an NMOS diode (see Bias) |
+| IBIAS | input | Bias current of 10 uA, fed into the pin and sunk through about 20 kOhm of rppd by an NMOS diode (see Bias). Shunted to VSS in power-down |
 | RESETN | input | Active low. Clears the counters, forces divide-by-4 and holds the PFD in reset |
 | CH6 to CH0 | input | Channel word, N = 860 + CH. Words above 100 give N = 960 |
 | TM_UP, TM_DN | input | Static. Force the UP or DN current on while TM_MEAS is high, and do nothing while it is low |
 | TM_MEAS | input | Static. Test mode: steers the pump to TEST and holds the PFD in reset |
+| PD | input | Power-down, active high, asynchronous. Overrides every other input (see Modes) |
+| HOLD | input | Active high, asynchronous. Pauses the compare while the bias and the prescaler keep running, and resumes it aligned to REF (see Modes) |
+| LOCK | output | Kit cell on VDDD. High after 32 consecutive compares within the lock window, low while the compare is paused or reset |
 | CP_OUT | analog | Pump output into the loop filter |
 | TEST | analog | Test pin. In normal operation tie it to VSS or leave it open |
 
@@ -86,7 +89,43 @@ The extracted prescaler divides correctly over a band much wider than the specif
 
 The channel word sets N = 860 + CH. CH is asynchronous to the carrier. The counters pass it through a two-stage synchroniser and take a word at the reload only once it has held for two PO edges, so a new word takes effect at the first reload that comes at least three PO edges (12 carrier cycles) after it changes, and a compare never mixes S and M from two words. You can change CH at any time.
 
-While RESETN is low the counters are cleared, DIV5 is low and the PFD is held in reset. RESETN is released in step with PO, and DIV5 stays low for three more PO edges so that the ring flushes any wrong state in divide-by-4. Release RESETN only when the carrier runs, because the ring advances only with CK.
+While RESETN is low the counters are cleared, DIV5 is low and the PFD is held in reset. RESETN is released in step with PO, and DIV5 stays low for three more PO edges so that the ring flushes any wrong state in divide-by-4. The counters then wait for the next rising REF edge and start the first compare aligned to it, as after a hold (see Modes). Release RESETN only when the carrier runs, because the ring advances only with CK.
+
+## Modes
+
+A radio that duty-cycles its synthesizer keeps the loop filter's charge while the synthesizer sleeps, and resumes the compare without a phase step. PD and HOLD give both.
+
+| PD | TM_MEAS | HOLD | RESETN | Mode | What the macro does |
+|---|---|---|---|---|---|
+| 1 | x | x | x | power-down | The PFD is held in reset and REF and FB are stopped at the macro's input gates. The counters' supply is cut by a header, and DIV5 (high), FB, ARM and LOCK (low) are forced on the unswitched side. IBIAS is shunted to VSS, VBN held at VSS and VBP at VDDA, so the pump, its replicas and the follower draw no current. The four steering switches are open, SU is held at VSS and SD at VDDA, DUMP is held at VSS and the sense select is opened, so CP_OUT sees only reverse-biased off devices |
+| 0 | 1 | x | x | test | The PFD is held in reset, the pumping legs and the replica are on TEST, and TM_UP and TM_DN force the currents (see Test mode) |
+| 0 | 0 | 1 | x | hold | The PFD is held in reset, so both sources stay on DUMP and CP_OUT holds the filter. The bias, the follower and the prescaler keep running, and the counters wait with DIV5 low |
+| 0 | 0 | 0 | 0 | reset | The counters are cleared with DIV5 low and the PFD is held in reset |
+| 0 | 0 | 0 | 1 | run | The loop runs |
+
+HOLD and PD take effect at once, without the carrier. When both are low again (and RESETN is high), the counters take the next rising REF edge through a two-stage synchroniser on PO, start a compare on it with the synchroniser's latency taken off the first count, and release the PFD (ARM) two PO edges after that compare's FB edge. The first compare after a hold therefore sees a phase error of at most one PO period (4.0 to 4.65 ns) plus the VCO's drift, instead of anything up to a reference period. The PFD ignores an FB edge that comes with its release, because the release passes a delay of 0.54 to 1.6 ns inside the PFD while the reset acts at once.
+
+To sleep and wake:
+
+1. Raise HOLD, then PD. You may stop the carrier, high or low, once PD is high.
+2. To wake, lower PD with HOLD still high, and start the carrier.
+3. Wait the wake time, then lower HOLD. The loop relocks from the first compare on REF.
+
+The counters lose their state while their supply is cut. PD holds their reset until their rail is back and releases it in step with PO, as RESETN does, so the channel word must be applied again only if it changed. LOCK is low in power-down and in hold.
+
+LOCK samples the OR of UP and DN with PO through a two-stage synchroniser. A compare in which it is seen high at two successive PO edges clears LOCK and restarts a count of 32 compares, after which LOCK rises. Because the OR pulse starts at a fixed point against PO and the PO periods after a reload differ, the window is lopsided: LOCK stays high for phase errors within +-4 ns and clears beyond +-12 ns. In the counters' testbench it clears from 5 ns with REF leading and from 10 to 11 ns with REF lagging, at carriers of 860 and 1000 MHz.
+
+The mode figures below come from the CI run of commit 03d2f55 on a clean clone (extracted prescaler, pump and follower, schematic PFD and test switches, the counters as their kit-cell netlist in pd_current and as RTL elsewhere). Each is the worst over the five corners unless it says otherwise.
+
+| Figure | Row and limit | Result |
+|---|---|---|
+| Current from VDDA and VDDD in power-down, CK stopped high or low, REF running, 15 to 20 us after a power-up into power-down | pd_current_typical, at most 100 nA at typical | 15.8 nA (CK stopped low; 15.7 nA stopped high) |
+| | pd_current, at most 1 uA at every corner | 553 nA at fast, 1.32 V, 85 C with CK stopped high (33 nA at slow, 85 C, 19 nA at fast, -40 C, 0.55 nA at slow, -40 C) |
+| V(IBIAS) in power-down with 10 uA flowing | printed by pd_current | 5.4 mV (fast, -40 C) to 10.2 mV (slow, 85 C) |
+| Current into CP_OUT at 0.3 and 0.4 V, 6 to 10 us after a power-up, power-down with DUMP started at VSS or VDDA, and hold | cp_leakage, at most 0.43 nA (2 mV/ms on 215 pF) | 0.195 nA in power-down (fast, -40 C, 0.4 V) and 0.170 nA (typical, 0.4 V), still decaying from the power-up; 0.090 nA in hold (fast, 85 C, 0.3 V). Commit 844c8c3, `signoff sim` at the five corners |
+| Wake: from PD falling to the first +-5 ns compare within 2% of the steady one, compares every 1 us | wake_time, at most 10 us | 1 us at every corner: the first compare is within 0.03% of the steady one. VBN and VBP settle within 1 mV in about 230 ns at slow, -40 C |
+| First compare after ARM rises with an FB edge at -100, 0 or +100 ps, +-500 ps | arm_race, at most 15% | 1.5% (typical) to 5.8% (fast, 85 C), the same as without the release |
+| Relock within 10 kHz after 1 ms asleep on the measured leakage, model | relock, at most 50 us | 36.2 to 37.2 us with the aligned resume; 280 to 299 us without it (the worst of five starting phases) |
 
 ## Test mode
 
@@ -119,42 +158,48 @@ TM_UP and TM_DN are gated by TM_MEAS inside the PFD, so a test pin that is left 
 
 ## Characteristics
 
-The table was generated by tools/datasheet.py from the values that signoff wrote in the CI run of commit 186b970 (.ci/run on a clean clone with an empty HOME). Min and Max run over every corner, sample and output level of the row, and Typ is the nominal value at typ_1p20V_27C.
+The table was generated by tools/datasheet.py from the values that signoff wrote in the CI run of commit 03d2f55 on a clean clone, in which test_current gave no figure at slow, 1.05 V, -40 C (commit 88e8977 fixes the testbench). Min and Max run over every corner, sample and output level of the row, and Typ is the nominal value at typ_1p20V_27C.
 
 | Row | Description | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | divide_860 | Divide by 860 across swallow-to-main handover and reload, 300 carrier cycles at 1000 MHz, core extracted | 0 | 0 | 0 | at most 0 |  | extracted core |
 | divide_960 | Divide by 960 across swallow-to-main handover and reload, 300 carrier cycles at 1000 MHz, core extracted | 0 | 0 | 0 | at most 0 |  | extracted core |
-| function_corners | Whole path at every corner: charge of the compare inside the divide-by-960 run, against 20 uA times its phase error | 0.1097 | 1.123 | 4.638 | at most 15 | % | extracted core |
-| function_typical | Whole path at typical, N = 915 with a 915 MHz carrier: charge of one compare against 20 uA times its phase error | 2.067 | 2.067 | 2.067 | at most 15 | % | extracted core |
+| function_corners | Whole path at every corner: charge of the compare inside the divide-by-960 run, against 20 uA times its phase error | 0.1623 | 1.239 | 4.823 | at most 15 | % | extracted core |
+| function_typical | Whole path at typical, N = 915 with a 915 MHz carrier: charge of one compare against 20 uA times its phase error | 2.004 | 2.004 | 2.004 | at most 15 | % | extracted core |
 | prescaler_mismatch | Divide-by-4 and divide-by-5 at 1000 MHz, 1.05 V, slow, -40 C and 85 C, every one of 30 mismatch samples, core extracted | 0 |  | 0 | at most 0 |  | extracted prescaler |
 | prescaler_startup | Start-up: from forced wrong ring states, correct division once reset has held divide-by-4 | 0 | 0 | 0 | at most 0 |  | extracted prescaler |
-| pump_mismatch | Untrimmed UP/DN current mismatch, worst over outputs from 0.3 to 0.4 V, core extracted | -0.669 | 0.1703 | 0.5697 | at most 4 | % | extracted pump and follower |
-| pump_mismatch_3sigma | Untrimmed UP/DN current mismatch, mean plus 3 sigma over 30 samples, core extracted | -2.739 |  | 2.448 | at most 6 | % | extracted pump and follower |
-| net_charge | Net charge against 20 uA times the phase error, errors from 500 ps to 200 ns in both signs, output at 0.35 V | 1.468 | 1.468 | 6.07 | at most 15 | % | extracted core |
-| test_current | Forced UP and DN currents at the test pin held at 0.35 V, against the pumping currents | 5.192e-05 | 0.0003491 | 0.0107 | at most 2 | % | extracted core |
-| analog_power | Analog power with a 915 MHz carrier, carrier drive included | 140.7 | 140.7 | 140.7 | at most 300 | uW | extracted core |
-| follower_stability | Phase margin of the follower loop with its real dump-node load, at outputs of 0.3 and 0.4 V | 88.75 | 89.23 to 89.7 | 89.95 | at least 60 | deg | extracted pump and follower |
-| model_agreement | Real-number model against the transistors on charge per compare, same corner | 1.039 | 1.04 | 1.315 | at most 5 | % | model, with parameters from the extracted core |
+| pump_mismatch | Untrimmed UP/DN current mismatch, worst over outputs from 0.3 to 0.4 V, core extracted | -0.669 | 0.1703 | 0.568 | at most 4 | % | extracted pump and follower |
+| pump_mismatch_3sigma | Untrimmed UP/DN current mismatch, mean plus 3 sigma over 30 samples, core extracted | -2.601 |  | 2.193 | at most 6 | % | extracted pump and follower |
+| net_charge | Net charge against 20 uA times the phase error, errors from 500 ps to 200 ns in both signs, output at 0.35 V | 1.412 | 1.412 | 6.074 | at most 15 | % | extracted core |
+| test_current | Forced UP and DN currents at the test pin held at 0.35 V, against the pumping currents | not run |  |  | at most 2 | % | extracted core |
+| analog_power | Analog power with a 915 MHz carrier, carrier drive included | 141 | 141 | 141 | at most 300 | uW | extracted core |
+| follower_stability | Phase margin of the follower loop with its real dump-node load, at outputs of 0.3 and 0.4 V | 88.77 | 89.24 to 89.72 | 89.96 | at least 60 | deg | extracted pump and follower |
+| model_agreement | Real-number model against the transistors on charge per compare, same corner | 0.7669 | 1.094 | 1.345 | at most 5 | % | model, with parameters from the extracted core |
 | hop_settling (stretch) | Model loop with a 25 MHz VCO over 0.3 to 0.4 V: a 1 MHz channel hop settles within 10 kHz | 35.8 | 36.7 | 36.7 | at most 500 | us | model, with parameters from the extracted core |
 | logic_bench | Self-checking bench of the counters around the model | 0 | 0 | 0 | at most 0 |  | RTL around the model |
 | logic_reset | Reset test in Icarus: outputs that are unknown after reset | 0 | 0 | 0 | at most 0 |  | RTL |
-| logic_setup_slack | Worst setup slack of the routed counters, slow and fast corners, 5% derate | 0.6356 | 0.6356 | 0.6356 | at least 0 | ns | routed netlist |
-| logic_hold_slack | Worst hold slack of the routed counters, slow and fast corners, 5% derate | 0.1141 | 0.1141 | 0.1141 | at least 0 | ns | routed netlist |
+| logic_setup_slack | Worst setup slack of the routed counters, slow and fast corners, 5% derate | 0.5381 | 0.5381 | 0.5381 | at least 0 | ns | routed netlist |
+| logic_hold_slack | Worst hold slack of the routed counters, slow and fast corners, 5% derate | 0.1119 | 0.1119 | 0.1119 | at least 0 | ns | routed netlist |
 | logic_route | Detailed-route violations of the counters | 0 | 0 | 0 | at most 0 |  | routed netlist |
-| prescaler_ripple | Divide-by-4 ripple: n(m+1) below 10% of VDD within 350 ps of CK rising, margin to that budget in every mismatch sample, core extracted | 134.4 |  | 160.7 | at least 0 | ps | extracted prescaler |
+| prescaler_ripple | Divide-by-4 ripple: n(m+1) below 10% of VDD within 350 ps of CK rising, margin to that budget in every mismatch sample, core extracted | 134 |  | 156.9 | at least 0 | ps | extracted prescaler |
 | prescaler_860 | Divide-by-5 then divide-by-4 at 860 MHz, the bottom of the band, with a 45% high carrier through 1 kOhm, prescaler extracted | 0 | 0 | 0 | at most 0 |  | extracted prescaler |
 | prescaler_860_mismatch | Divide-by-5 then divide-by-4 at 860 MHz, 1.32 V, fast, 85 C, every one of 30 mismatch samples, prescaler extracted | 0 |  | 0 | at most 0 |  | extracted prescaler |
-| pump_startup | Power-up with the loop filter discharged (CP_OUT and DUMP at 0 V): the pump sources its current into the filter with UP held on | 18.68 | 19.56 | 20.27 | at least 18, at most 22 | uA | extracted pump and follower |
-| charge_settled | Share of the charge of a +2 ns and a -2 ns compare that reaches the output within 10 ns of the later PFD edge, output held at 0.35 V, worse sign | 99.26 | 99.42 | 99.52 | at least 98 | % | extracted core |
-| net_charge_mismatch | Net charge of the +500 ps and -500 ps compares against 20 uA times the phase error, output held at 0.35 V, worse sign, mean plus 3 sigma over 30 samples | -2.421 |  | 12.12 | at most 15 | % | extracted core |
-| pfd_reset_delay | Shortest UP and DN pulse of the PFD: above the steering switches' full turn-on, short enough that overlap charge stays small | 323.7 | 501.3 | 863 | at least 250, at most 1000 | ps | schematic |
-| pfd_skew | DN rising minus UP rising when REF and FB reach their matched buffers together | -0.2555 | -0.1795 | -0.1033 | at least -10, at most 10 | ps | schematic |
-| bias_loop_stability | Phase margin of the pump's replica-bias loop (MNHOLD, level shift and VBP diode), opened at the diode's wire to VBP, at outputs of 0.3 and 0.4 V | 84.05 | 85.44 to 86.93 | 87.73 | at least 60 | deg | extracted pump and follower |
+| pump_startup | Power-up with the loop filter discharged (CP_OUT and DUMP at 0 V): the pump sources its current into the filter with UP held on | 18.69 | 19.56 | 20.27 | at least 18, at most 22 | uA | extracted pump and follower |
+| charge_settled | Share of the charge of a +2 ns and a -2 ns compare that reaches the output within 10 ns of the later PFD edge, output held at 0.35 V, worse sign | 99.3 | 99.42 | 99.52 | at least 98 | % | extracted core |
+| net_charge_mismatch | Net charge of the +500 ps and -500 ps compares against 20 uA times the phase error, output held at 0.35 V, worse sign, mean plus 3 sigma over 30 samples | -1.42 |  | 10.8 | at most 15 | % | extracted core |
+| pfd_reset_delay | Shortest UP and DN pulse of the PFD: above the steering switches' full turn-on, short enough that overlap charge stays small | 323.7 | 501.3 | 862.9 | at least 250, at most 1000 | ps | schematic |
+| pfd_skew | DN rising minus UP rising when REF and FB reach their matched buffers together | -0.2579 | -0.1793 | -0.1033 | at least -10, at most 10 | ps | schematic |
+| bias_loop_stability | Phase margin of the pump's replica-bias loop (MNHOLD, level shift and VBP diode), opened at the diode's wire to VBP, at outputs of 0.3 and 0.4 V | 84.07 | 85.47 to 86.93 | 87.68 | at least 60 | deg | extracted pump and follower |
 | pfd_short_fb | DN after the reset that follows a 4 ns FB pulse leading REF by 20 ns (the counters' pulse width), as a share of VDD: the reset must clear the slave | 1.497e-09 | 6.422e-08 | 3.849e-06 | at most 0.1 |  | schematic |
-| test_pins_idle | Current into CP_OUT held at 0.35 V with TM_UP and TM_DN high, TM_MEAS low and TEST tied to VSS, worse of RESETN released and RESETN held low. 0.43 nA drifts the 215 pF loop filter by 2 mV/ms | 0.001274 | 0.01032 | 0.3136 | at most 0.43 | nA | extracted core |
+| test_pins_idle | Current into CP_OUT held at 0.35 V with TM_UP and TM_DN high, TM_MEAS low and TEST tied to VSS, worse of RESETN released and RESETN held low. 0.43 nA drifts the 215 pF loop filter by 2 mV/ms | 0.001273 | 0.01506 | 0.075 | at most 0.43 | nA | extracted core |
+| pd_current_typical | Current from VDDA and VDDD together in power-down, CK stopped high and stopped low, REF running, the counters as their kit-cell netlist on their cut rail, the bias source running on a supply of its own | 15.74 | 15.74 to 15.76 | 15.76 | at most 100 | nA | extracted core, counters as kit cells |
+| pd_current | Current from VDDA and VDDD together in power-down, CK stopped high and stopped low, REF running, the counters as their kit-cell netlist on their cut rail | 0.5479 | 15.74 to 15.76 | 552.7 | at most 1000 | nA | extracted core, counters as kit cells |
+| cp_leakage | Magnitude of the current into CP_OUT held at 0.3 and 0.4 V, 6 to 10 us after the start, in power-down with DUMP started at VSS (mode 0) and at VDDA (mode 1), and in hold (mode 2: ARM low, bias running), TEST tied to VSS. 0.43 nA drifts the 215 pF loop filter by 2 mV/ms | 0.0006938 | 0.00567 to 0.1289 | 0.1289 | at most 0.43 | nA | extracted core |
+| wake_time | From PD falling to the first of a train of +5 and -5 ns compares, one every microsecond, from which every compare's charge stays within 2% of the steady compare of its sign | 1 | 1 | 1 | at most 10 | us | extracted core |
+| arm_race | Net charge from ARM's rise to the end of the first +500 ps and -500 ps compare, with the restart's FB edge 100 ps before, with and 100 ps after ARM's rise, against 20 uA times the phase error, worse sign | 1.527 | 1.527 to 1.527 | 5.801 | at most 15 | % | extracted core |
+| relock | Model: the loop locked at N = 915 sleeps 1 ms on the power-down leakage measured at the corner, wakes and returns within 10 kHz, with the phase-aligned resume (the bench prints the relock without it beside) | 36.2 | 36.2 | 37.2 | at most 50 | us | model, with parameters from the extracted core |
 | logic_gates | Self-checking testbench of the counters on the routed gate-level netlist from the flow | 0 | 0 | 0 | at most 0 |  | routed netlist |
-| model_ideal_charge | Charge of the model's +500 ps and -500 ps compares, with its parameters taken from the transistors at the same corner, against 20 uA times the phase error, worse sign | 0.7936 | 1.781 | 5.833 | at most 15 | % | model, with parameters from the extracted core |
+| model_ideal_charge | Charge of the model's +500 ps and -500 ps compares, with its parameters taken from the transistors at the same corner, against 20 uA times the phase error, worse sign | 1.515 | 1.515 | 6.121 | at most 15 | % | model, with parameters from the extracted core |
 
 The drawn prescaler alone, from signoff/prescaler.toml in the same run:
 
@@ -208,7 +253,7 @@ Output current noise density of the pump with the UP source or the DN sink steer
 
 | Cell | Size | Area |
 |---|---|---|
-| prescaler | 28.76 x 7.64 um | 220 um2 |
+| prescaler | 29.93 x 7.64 um | 229 um2 |
 | pump | 128.68 x 49.51 um | 6371 um2 |
 | follower | 83.85 x 53.40 um | 4478 um2 |
 
