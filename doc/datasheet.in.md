@@ -136,7 +136,7 @@ To measure the pump current on a tester:
 
 The forced current equals the pumping current at CP_OUT within 2%. While TM_MEAS is high the pump's replica senses TEST instead of CP_OUT, so CP_OUT may stay on the discharged loop filter.
 
-TM_UP and TM_DN are gated by TM_MEAS inside the PFD, so a test pin that is left high in normal operation does not pump. With both pins high and TM_MEAS low, the current into CP_OUT stays below the test_pins_idle limit of 0.43 nA (2 mV/ms on the loop filter) whether RESETN is high or low. That figure is taken with TEST tied to VSS, the worst case for the leakage of the off switch that joins TEST to the pump's sense node (0.31 nA at fast, 1.32 V, 85 C in the CI run of commit 186b970).
+TM_UP and TM_DN are gated by TM_MEAS inside the PFD, so a test pin that is left high in normal operation does not pump. With both pins high and TM_MEAS low, the current into CP_OUT stays below the test_pins_idle limit of 0.43 nA (2 mV/ms on the loop filter) whether RESETN is high or low. That figure is taken with TEST tied to VSS, the worst case for the off switch that joins TEST to the pump's sense node. A guard ties the middle of that switch to DUMP, so the current stays at 0.075 nA at fast, 1.32 V, 85 C (CI run of commit 03d2f55).
 
 | TM_MEAS | TM_UP | TM_DN | Current at TEST |
 |---|---|---|---|
@@ -163,7 +163,7 @@ The rows come from `signoff run signoff/auric_pump.toml` and hold at the five co
 
 ## Curves
 
-Each curve was made by `make datasheet` on commit 186b970, which runs the named testbench with `signoff sim` and plots its output.
+Each curve was made by `make datasheet` on commit 844c8c3, which runs the named testbench with `signoff sim` and plots its output.
 
 ![Prescaler waveforms](datasheet_prescaler.png)
 
