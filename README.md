@@ -83,7 +83,7 @@ The prescaler divides correctly from a few MHz up to 1444 MHz at slow, -40 C and
 
 The long runs of `make path-long` (runs/path_long.md, typical) cover two whole compare cycles at N = 860 and N = 960 with the carrier at N times the reference, on the extracted core and kit cells with the PFD and the test switches as schematics. They were run again on the circuits of commit 186b970, with the prescaler's keeper and the gated test pins. Both divide without error over 461 and 511 prescaler periods and three compares, with charge errors of 2.0% and 2.1% at about 2 ns of phase error.
 
-Every row is met, signoff/pending is empty, and `signoff run` ends SIGNOFF PASS on all four configurations. The five planted faults are caught: fault_circuit_ring (a ring closed at the wrong stage) by prescaler_division with 10 errors, fault_layout (a modulus switch across the wrong header, drawn and netlisted alike) by LVS, fault_circuit_pump (an UP source with 6 fingers instead of 8) by model_ideal_charge at 46% to 74%, fault_pfd_force (TM_UP and TM_DN taken to the PFD's output gates without TM_MEAS) by test_pins_idle at 7.0 to 124 nA, and fault_logic (the swallow count taken as N mod 4) by logic_bench with 683 failures. The CI run of commit 186b970 took 22.5 minutes on 8 cores with nothing else running. The benches of signoff/auric_pump.toml took 122 CPU-minutes of it, the largest shares being path_860 and path_960 (23 CPU-minutes each), prescaler_1g (18), the model bench (12) and charge_mismatch (11), and the planted faults took 5 minutes.
+In the CI run of commit 03d2f55 the prescaler, pump and follower configurations ended SIGNOFF PASS, and signoff/auric_pump.toml ended SIGNOFF FAIL on two items: test_current gave no figure at slow, 1.05 V, -40 C, and fault_circuit_pump was not caught because the faulted model bench found no operating point at that corner. Both testbenches now power up from 0 V (commits 88e8977 and 844c8c3): test_current reads 0.0001% to 0.010% and cp_leakage 0.0044 to 0.195 nA at the five corners, and the model bench on the faulted pump reads model_ideal_charge at 70.1% at slow, -40 C. The whole of CI has not been run again on those commits. signoff/pending is empty. The six planted faults are: fault_circuit_ring (a ring closed at the wrong stage), caught by prescaler_division with 10 errors; fault_layout (a modulus switch across the wrong header, drawn and netlisted alike), caught by LVS; fault_circuit_pump (an UP source with 6 fingers instead of 8), caught by model_ideal_charge at four corners in that run and at slow, -40 C since; fault_pfd_force (TM_UP and TM_DN taken to the PFD's output gates without TM_MEAS), caught by test_pins_idle; fault_logic (the swallow count taken as N mod 4), caught by logic_bench; and fault_pd_switches (the test switches' PD input tied to VSS in the charge path), caught by cp_leakage at 0.82 nA at fast, 85 C. The CI run took 40.8 minutes on 8 cores with nothing else running, against the 30-minute aim. The benches of signoff/auric_pump.toml took 242 CPU-minutes of it, the largest shares being pd_current (38 CPU-minutes, 249 kit cells as transistors for 20 us), path_960 and path_860 (33 and 32), the model bench (27) and prescaler_1g (26), and the planted faults took 8 minutes.
 
 runs/crossed_corners.md records one run of each block's shortest testbench (prescaler_1g, pfd_timing, pump_dc, pump_start, test_mode, follower_loop and bias_loop) at ten crossings of the specification's ranges that the locked corners leave out: slow devices at 1.32 V and -40 C, fast devices at 1.05 V and 85 C, slow devices with best-case passives and fast devices with worst-case passives at both temperatures, and the skewed sf and fs corners at 1.05 V, -40 C and at 1.32 V, 85 C. The prescaler runs there at 860 and at 1000 MHz. `make crossed` renews it. Every block works and meets its rows there. The widest figures are a pump mismatch of 0.74% (fast devices, worst-case passives, 85 C), a divide-by-4 ripple margin of 139 ps (slow devices, best-case passives, -40 C, both carriers), 84.4 degrees in the bias loop and 18.63 uA at pump start-up (slow devices, best-case passives, -40 C). test_mode needed a smaller gmin to find its operating point at sf, 1.05 V, -40 C (doc/notes.md, Testbenches).
 
