@@ -52,7 +52,7 @@ Figures from the CI run of commit 03d2f55 (`.ci/run` on a clean clone with an em
 | cp_leakage (project) | leak_na (cp_leakage) | 0.43 nA | 0.195 nA | fast, 1.32 V, -40 C, 0.4 V, power-down (commit 844c8c3, see below) | extracted core |
 | wake_time (project) | wake_us (wake) | 10 us | 1 us (the first compare) | every corner | extracted core |
 | arm_race (project) | error_pct (arm_race) | 15% | 5.80% | fast, 1.32 V, 85 C | extracted core |
-| relock (project) | relock_us (model) | 50 us | 37.2 us | slow, 1.05 V, -40 C | model, leakage from the extracted core |
+| relock (project) | relock_us (model) | 50 us | 37.2 us (36.3 us on 844c8c3) | slow, 1.05 V, -40 C (slow and fast, 85 C on 844c8c3) | model, leakage from the extracted core |
 | prescaler_division (prescaler alone) | errors (prescaler_1g) | 0 | 0 | every corner | extracted prescaler |
 | pump_alone_mismatch (pump alone) | mismatch_pct (pump_alone) | 4% | 0.67% | slow, 1.05 V, -40 C | extracted pump |
 | follower_alone_stability (follower alone) | phase_margin_deg (follower_alone) | 60 deg minimum | 88.9 deg | slow, 1.05 V, -40 C, 0.4 V | extracted follower |
@@ -238,6 +238,8 @@ The loop locks to channel 915 in 151 to 160 us at every corner. G_UP and G_DN ar
 | slow, 1.05 V, 85 C | 19.753 uA | 19.819 uA | 2.02% | 2.50% | 867.0 ps | -0.16 ps | 0.226 fC | 0.121 fC | 19.6 pA | 0.77% (+5 ns, 0.3 V) | 1.53% | 35.8 | -36.0 pA | 36.3, 280.1 |
 | fast, 1.32 V, -40 C | 20.271 uA | 20.228 uA | 3.65% | 3.85% | 325.6 ps | -0.07 ps | -0.010 fC | -0.240 fC | 34.9 pA | 1.33% (+2 ns, 0.4 V) | 3.39% | 36.7 | -13.3 pA | 36.3, 281.2 |
 | fast, 1.32 V, 85 C | 20.539 uA | 20.463 uA | 2.72% | 3.03% | 358.9 ps | -0.04 ps | -0.080 fC | -0.414 fC | 75.0 pA | 1.35% (+2 ns, 0.4 V) | 6.12% | 36.7 | -19.6 pA | 36.3, 284.4 |
+
+On commit 844c8c3, whose leakage deck powers up from 0 V, the model bench at the five corners (`signoff sim`) takes I_SLEEP of -60 to -190 pA and gives relock_us of 34.3 to 36.3 us, with the other figures of the table unchanged.
 
 Without the aligned resume the relock time is the worst of five starting phases of the divider (0.1 to 0.9 of its count), and the slow, -40 C figure sits at the end of the 300 us window. At typical I_SLEEP is the decaying current of the follower's inner nodes after DUMP is clamped (doc/notes.md, Modes), so the drift that the model takes for the whole millisecond (0.48 mV) is larger than the settled leakage gives.
 

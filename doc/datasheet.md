@@ -125,7 +125,7 @@ The mode figures below come from the CI run of commit 03d2f55 on a clean clone (
 | Current into CP_OUT at 0.3 and 0.4 V, 6 to 10 us after a power-up, power-down with DUMP started at VSS or VDDA, and hold | cp_leakage, at most 0.43 nA (2 mV/ms on 215 pF) | 0.195 nA in power-down (fast, -40 C, 0.4 V) and 0.170 nA (typical, 0.4 V), still decaying from the power-up; 0.090 nA in hold (fast, 85 C, 0.3 V). Commit 844c8c3, `signoff sim` at the five corners |
 | Wake: from PD falling to the first +-5 ns compare within 2% of the steady one, compares every 1 us | wake_time, at most 10 us | 1 us at every corner: the first compare is within 0.03% of the steady one. VBN and VBP settle within 1 mV in about 230 ns at slow, -40 C |
 | First compare after ARM rises with an FB edge at -100, 0 or +100 ps, +-500 ps | arm_race, at most 15% | 1.5% (typical) to 5.8% (fast, 85 C), the same as without the release |
-| Relock within 10 kHz after 1 ms asleep on the measured leakage, model | relock, at most 50 us | 36.2 to 37.2 us with the aligned resume; 280 to 299 us without it (the worst of five starting phases) |
+| Relock within 10 kHz after 1 ms asleep on the measured leakage, model | relock, at most 50 us | 36.2 to 37.2 us with the aligned resume (34.3 to 36.3 us on commit 844c8c3, on the leakage after a power-up); 280 to 299 us without it (the worst of five starting phases) |
 
 ## Test mode
 
